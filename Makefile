@@ -1,0 +1,41 @@
+# sarsen-rail builds and checks
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all rtl string check-generated unit signoff test sim review clean
+
+all: rtl string
+
+rtl:
+	bash scripts/build_rtl.sh
+
+string:
+	$(PYTHON) scripts/gen_feedback_string.py
+
+# the committed string netlist must be what its script writes
+check-generated:
+	mkdir -p build/check
+	cp spice/feedback_string.spice build/check/feedback_string.committed
+	$(PYTHON) scripts/gen_feedback_string.py
+	diff -u build/check/feedback_string.committed spice/feedback_string.spice
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+test: rtl check-generated unit signoff
+
+# whole macro waking up at the typical corner, with its plot
+sim: rtl
+	signoff sim signoff/sarsen_rail.toml wakeup --corner tt --at vset=1.2
+	$(PYTHON) scripts/plot_wakeup.py build/signoff/sarsen_rail.sim.wakeup/spec/wakeup/tt_vset_1.2/wakeup.dat doc/wakeup_tt.png
+
+clean:
+	rm -rf build spec

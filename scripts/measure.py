@@ -1,0 +1,229 @@
+#!/usr/bin/env python3
+"""Figures of the sarsen-rail benches, computed from the waveforms the decks write."""
+import argparse
+import glob
+import math
+import os
+import re
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path, columns):
+    """Rows of floats from an ngspice wrdata file; every line must hold exactly `columns` numbers."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != columns:
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+            if any(math.isnan(value) or math.isinf(value) for value in values):
+                raise MeasureError(f"{path}:{number}: not finite: {line.strip()}")
+            rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    return rows
+
+
+def phase_margin(frequency, real, imag):
+    """Phase margin and crossover of a loop gain T, given as real and imaginary parts.
+
+    T is taken with the sign that makes it positive at DC for negative feedback, so the margin
+    is 180 degrees plus the unwrapped phase at the first fall of |T| through 1.
+    """
+    if not (len(frequency) == len(real) == len(imag)) or len(frequency) < 2:
+        raise MeasureError("loop gain: unequal or short vectors")
+    phase = []
+    for re_part, im_part in zip(real, imag):
+        angle = math.degrees(math.atan2(im_part, re_part))
+        if phase:
+            while angle - phase[-1] > 180:
+                angle -= 360
+            while angle - phase[-1] < -180:
+                angle += 360
+        phase.append(angle)
+    magnitude = [math.hypot(r, i) for r, i in zip(real, imag)]
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is not above 1 at the first frequency")
+    for k in range(1, len(frequency)):
+        if magnitude[k - 1] > 1 >= magnitude[k]:
+            low, high = math.log(magnitude[k - 1]), math.log(magnitude[k])
+            share = low / (low - high)
+            log_f = math.log(frequency[k - 1]) + share * (math.log(frequency[k]) - math.log(frequency[k - 1]))
+            crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
+            return 180 + crossing_phase, math.exp(log_f)
+    raise MeasureError("loop gain never falls through 1")
+
+
+def undershoot(time, volts, before, start, stop):
+    """Drop of the output below its mean over `before` (a pair of times), within start..stop."""
+    reference = [v for t, v in zip(time, volts) if before[0] <= t <= before[1]]
+    window = [v for t, v in zip(time, volts) if start <= t <= stop]
+    if not reference or not window:
+        raise MeasureError("undershoot: a window holds no samples")
+    return sum(reference) / len(reference) - min(window)
+
+
+def settle_time(time, volts, target, tolerance, start):
+    """Time from `start` until the signal last enters target +- tolerance and stays to the end."""
+    if time[-1] <= start:
+        raise MeasureError("settle: the record ends before its start")
+    inside = [abs(v - target) <= tolerance for v in volts]
+    if not inside[-1]:
+        raise MeasureError("settle: not within the band at the end")
+    entry = None
+    for k in range(len(time) - 1, -1, -1):
+        if not inside[k]:
+            entry = k + 1
+            break
+    if entry is None or time[entry] < start:
+        return 0.0
+    # interpolate the entry between the last sample outside and the first inside
+    t0, t1, v0, v1 = time[entry - 1], time[entry], volts[entry - 1], volts[entry]
+    edge = target - tolerance if v0 < target else target + tolerance
+    if v1 != v0:
+        t_cross = t0 + (edge - v0) * (t1 - t0) / (v1 - v0)
+    else:
+        t_cross = t1
+    return max(t_cross, start) - start
+
+
+def peak(time, values, start):
+    window = [v for t, v in zip(time, values) if t >= start]
+    if not window:
+        raise MeasureError("peak: no samples after the start")
+    return max(window)
+
+
+def first_time(time, condition, start):
+    for t, flag in zip(time, condition):
+        if t >= start and flag:
+            return t
+    return None
+
+
+def wakeup_figures(time, vout, current, pgood, vset, vcore, t_enable):
+    """wake_us, inrush_ma and settled for one wake-up record."""
+    wake = settle_time(time, vout, vset, 0.02 * vset, t_enable)
+    inrush = peak(time, current, t_enable)
+    final_ok = pgood[-1] > 0.5 * vcore and abs(vout[-1] - vset) <= 0.025 * vset
+    window = 0.05 * vset
+    first_in = first_time(time, [abs(v - vset) <= window for v in vout], t_enable)
+    first_good = first_time(time, [p > 0.5 * vcore for p in pgood], t_enable)
+    early = first_good is not None and (first_in is None or first_good < first_in)
+    settled = 1 if final_ok and not early else 0
+    return wake * 1e6, inrush * 1e3, settled
+
+
+def worst(values, largest=True):
+    """The worst of named values: the largest magnitude, or the smallest value."""
+    if not values:
+        raise MeasureError("worst: no values")
+    if largest:
+        return max(values, key=lambda item: abs(item[1]))
+    return min(values, key=lambda item: item[1])
+
+
+# command line, run by signoff as a post script in $SIGNOFF_DIR
+
+def run_loop(folder):
+    files = sorted(glob.glob(os.path.join(folder, "loop_*.dat")))
+    if not files:
+        raise MeasureError("loop: no loop_*.dat written")
+    margins = []
+    for path in files:
+        rows = read_columns(path, 4)
+        frequency = [r[0] for r in rows]
+        pm, fc = phase_margin(frequency, [r[1] for r in rows], [r[3] for r in rows])
+        name = os.path.basename(path)[5:-4]
+        print(f"pm_{name} = {pm:.4g}")
+        print(f"fc_khz_{name} = {fc / 1e3:.4g}")
+        margins.append((name, pm))
+    name, pm = worst(margins, largest=False)
+    print(f"pm_deg = {pm:.4g}")
+
+
+def run_loadstep(folder):
+    rows = read_columns(os.path.join(folder, "loadstep.dat"), 2)
+    time = [r[0] for r in rows]
+    volts = [r[1] for r in rows]
+    drop = undershoot(time, volts, (25e-6, 29.9e-6), 30e-6, 80e-6)
+    rise = -undershoot(time, [-v for v in volts], (75e-6, 79.9e-6), 80e-6, 130e-6)
+    print(f"undershoot_mv = {drop * 1e3:.4g}")
+    print(f"overshoot_mv = {-rise * 1e3:.4g}")
+
+
+def run_wakeup(folder, environment=os.environ):
+    enable = None
+    with open(os.path.join(folder, "run.log")) as handle:
+        for line in handle:
+            found = re.match(r"^\s*wake_ten\s*=\s*(\S+)", line)
+            if found:
+                enable = float(found.group(1))
+    if enable is None:
+        raise MeasureError("wakeup: run.log gives no wake_ten")
+    try:
+        vset = float(environment["SIGNOFF_VSET"])
+        vcore = float(environment["SIGNOFF_VCORE"])
+    except (KeyError, ValueError):
+        raise MeasureError("wakeup: SIGNOFF_VSET and SIGNOFF_VCORE must be set")
+    rows = read_columns(os.path.join(folder, "wakeup.dat"), 6)
+    time = [r[0] for r in rows]
+    wake, inrush, settled = wakeup_figures(
+        time, [r[1] for r in rows], [r[3] for r in rows], [r[5] for r in rows], vset, vcore, enable)
+    print(f"wake_us = {wake:.4g}")
+    print(f"inrush_ma = {inrush:.4g}")
+    print(f"settled = {settled}")
+
+
+ACCURACY_SETTINGS = ("1.0", "1.1", "1.2")
+
+
+def run_accuracy(folder):
+    """Worst output error over the settings, from the extremes each setting's sweep printed."""
+    values = {}
+    with open(os.path.join(folder, "run.log")) as handle:
+        for line in handle:
+            # a DC point that falls back to a transient operating point can settle anywhere
+            if "Transient op started" in line:
+                raise MeasureError("accuracy: an operating point fell back to a transient one")
+            found = re.match(r"^\s*error_(max|min)_pct_([0-9.]+)\s*=\s*(\S*)\s*$", line)
+            if found:
+                try:
+                    values[(found.group(2), found.group(1))] = float(found.group(3))
+                except ValueError:
+                    raise MeasureError(f"accuracy: unreadable line: {line.strip()}")
+    missing = [f"{side}_pct_{s}" for s in ACCURACY_SETTINGS for side in ("max", "min") if (s, side) not in values]
+    if missing:
+        raise MeasureError(f"accuracy: run.log gives no error_{missing[0]}")
+    name, value = worst([(f"{s}_{side}", v) for (s, side), v in values.items()])
+    print(f"error_pct = {abs(value):.4g}")
+    print(f"error_worst_signed_pct = {value:.4g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["loop", "loadstep", "wakeup", "accuracy"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    arguments = parser.parse_args(argv)
+    try:
+        {"loop": run_loop, "loadstep": run_loadstep, "wakeup": run_wakeup, "accuracy": run_accuracy}[arguments.bench](arguments.dir)
+    except (MeasureError, OSError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

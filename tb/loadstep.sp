@@ -1,0 +1,15 @@
+* loadstep: 100 uA to 10 mA and back with 1 us edges
+.include ../spice/sarsen_rail_analog.spice
+.param vset=1.2 esr=0 ctl_on=1
+.include settled.inc
+
+Iload vout 0 pwl(0 100u 30u 100u 31u 10m 80u 10m 81u 100u)
+
+.tran 20n 130u
+.control
+set noaskquit
+run
+wrdata loadstep.dat v(vout)
+meas tran vout_pre avg v(vout) from=25u to=29.9u
+.endc
+.end

@@ -1,0 +1,15 @@
+* noise: output noise from 10 Hz to 100 kHz at 10 mA, reference resistor noiseless
+.include ../spice/sarsen_rail_analog.spice
+.param vset=1.2 esr=0 ctl_on=1
+.include settled.inc
+
+Iload vout 0 dc 10m
+
+.control
+set noaskquit
+noise v(vout) vrefs dec 20 10 100k
+setplot noise2
+let vn_uvrms = sqrt(onoise_total)*1e6
+echo "vn_uvrms = $&vn_uvrms"
+.endc
+.end
