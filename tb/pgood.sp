@@ -1,11 +1,10 @@
-* pgood: window trip points of the feedback string and pgood_comparator, slow vout sweep
+* pgood: window trip points of the feedback string and pgood_comparator, vout swept up and down
 
 .include ../spice/feedback_string.spice
 .include ../spice/pgood_comparator.spice
 .include ../spice/level_down.spice
 
 .param vset=1.2
-.param tseg=400u
 
 * window and fb tap for the setting
 .param sel10={vset < 1.05 ? 1 : 0}
@@ -25,13 +24,17 @@ VREF vref_src 0 0.5
 RREF vref_src vref 1k
 CREF vref 0 100p
 
-* bias unit until the bias block lands
-IPB pbias 0 1u
-XPB pbias pbias vin vin sg13_hv_pmos w=4u l=2u
+* the bias block, enabled, with the wire loads of its lines across the macro
+.include ../spice/bias.spice
+VBEN bias_en_src 0 {vdd}
+RBEN bias_en_src bias_en_h 1k
+VIBIAS vin vin_bias 0
+XBIAS vin_bias 0 bias_en_h pbias nbias bias_ok_h bias
+CWPB pbias 0 40f
+CWNB nbias 0 30f
 
-* vout sweep, vset down to 0.9 vset, up to 1.1 vset, back to 0.9 vset
-VOUT vout_src 0 pwl(0 {vset} 20u {vset} {20u+tseg} {0.9*vset}
-+ {20u+3*tseg} {1.1*vset} {20u+5*tseg} {0.9*vset})
+* vout, swept by the dc analyses below
+VOUT vout_src 0 dc {vset}
 ROUT vout_src vout 1
 
 * tap and window selection at vin level
@@ -83,45 +86,60 @@ CWOV ov 0 20f
 CWUVOK uv_ok_h 0 10f
 CWOVOK ov_ok_h 0 10f
 
-.tran 0.1u {20u+5*tseg} 0 0.1u
-.save v(vout_src) v(vout) v(uv) v(ov) v(vref) v(vin) v(uv_ok_h) v(ov_ok_h) i(VICMP)
+* the sequencer's pins, as in the macro: 5 fF of wire into the d_cosim input bridge
+CINUV uv_ok 0 5f
+CINOV ov_ok 0 5f
 
+* Trip points come from two dc sweeps, up and then down, in steps of 0.02% of the setting.
+* Each point starts from the last solution, so the comparators hold their state until the
+* hysteresis lets go, and a trip is read without the delay that a ramp adds. A transient ramp
+* was tried first and stalled at a trip in one run of ten (Design failures, power-good bench).
 .control
-run
+* operating point at the setting: both outputs high, and the currents there
+op
+let vs = v(vout_src)
+let thr = 0.5*v(vin)
+let icmp_ua = 1e6*i(VICMP)
+let ibias_ua = 1e6*i(VIBIAS)
+echo "icmp_ua = $&icmp_ua"
+echo "ibias_ua = $&ibias_ua"
+let lo = 0.9*vs
+let hi = 1.1*vs
+let st = 0.0002*vs
+let nst = -st
+set vsv = $&vs
+set thr = $&thr
+set lo = $&lo
+set hi = $&hi
+set st = $&st
+set nst = $&nst
 
-* ramp windows from the run itself; a missing crossing fails its measure and voids the run
-let vset_run = v(vout_src)[0]
-let vref_run = v(vref)[0]
-let vth = 0.5*v(vin)[0]
-let tseg_run = (time[length(time) - 1] - 20u)/5
-let t_bottom = 20u + tseg_run
-let t_top = 20u + 3*tseg_run
+* output rising; each point starts from the last, so the comparators keep their state
+dc VOUT $lo $hi $st
+meas dc vout_uv_rise find v(vout) when v(uv_ok_h)=$thr rise=1
+meas dc vout_ov_rise find v(vout) when v(ov_ok_h)=$thr fall=1
+meas dc uv_at_rise find v(uv) when v(uv_ok_h)=$thr rise=1
+meas dc ov_at_rise find v(ov) when v(ov_ok_h)=$thr fall=1
+set vout_uv_rise = $&vout_uv_rise
+set vout_ov_rise = $&vout_ov_rise
+set uv_at_rise = $&uv_at_rise
+set ov_at_rise = $&ov_at_rise
 
-* trip points, vout rising then falling
-meas tran vout_uv_rise find v(vout) when v(uv_ok_h)=$&vth rise=1 from=$&t_bottom to=$&t_top
-meas tran vout_ov_rise find v(vout) when v(ov_ok_h)=$&vth fall=1 from=$&t_bottom to=$&t_top
-meas tran vout_ov_fall find v(vout) when v(ov_ok_h)=$&vth rise=1 from=$&t_top
-meas tran vout_uv_fall find v(vout) when v(uv_ok_h)=$&vth fall=1 from=$&t_top
+* output falling
+dc VOUT $hi $lo $nst
+meas dc vout_ov_fall find v(vout) when v(ov_ok_h)=$thr rise=1
+meas dc vout_uv_fall find v(vout) when v(uv_ok_h)=$thr fall=1
+meas dc ov_at_fall find v(ov) when v(ov_ok_h)=$thr rise=1
+meas dc uv_at_fall find v(uv) when v(uv_ok_h)=$thr fall=1
 
-* the same crossings at the comparator inputs
-meas tran uv_at_rise find v(uv) when v(uv_ok_h)=$&vth rise=1 from=$&t_bottom to=$&t_top
-meas tran ov_at_rise find v(ov) when v(ov_ok_h)=$&vth fall=1 from=$&t_bottom to=$&t_top
-meas tran ov_at_fall find v(ov) when v(ov_ok_h)=$&vth rise=1 from=$&t_top
-meas tran uv_at_fall find v(uv) when v(uv_ok_h)=$&vth fall=1 from=$&t_top
-
-* comparator current with both outputs high, before the sweep
-meas tran icmp avg i(VICMP) from=10u to=20u
-
-let uv_fall_pct = 100*(vout_uv_fall/vset_run - 1)
-let uv_rise_pct = 100*(vout_uv_rise/vset_run - 1)
-let ov_rise_pct = 100*(vout_ov_rise/vset_run - 1)
-let ov_fall_pct = 100*(vout_ov_fall/vset_run - 1)
-let hyst_uv_mv = 1000*(uv_at_rise - uv_at_fall)
-let hyst_ov_mv = 1000*(ov_at_rise - ov_at_fall)
-let offset_uv_mv = 1000*((uv_at_rise + uv_at_fall)/2 - vref_run)
-let offset_ov_mv = 1000*((ov_at_rise + ov_at_fall)/2 - vref_run)
-let icmp_ua = 1e6*icmp
-
+let uv_fall_pct = 100*(vout_uv_fall/$vsv - 1)
+let uv_rise_pct = 100*($vout_uv_rise/$vsv - 1)
+let ov_rise_pct = 100*($vout_ov_rise/$vsv - 1)
+let ov_fall_pct = 100*(vout_ov_fall/$vsv - 1)
+let hyst_uv_mv = 1000*($uv_at_rise - uv_at_fall)
+let hyst_ov_mv = 1000*($ov_at_rise - ov_at_fall)
+let offset_uv_mv = 1000*(($uv_at_rise + uv_at_fall)/2 - 0.5)
+let offset_ov_mv = 1000*(($ov_at_rise + ov_at_fall)/2 - 0.5)
 echo "uv_fall_pct = $&uv_fall_pct"
 echo "uv_rise_pct = $&uv_rise_pct"
 echo "ov_rise_pct = $&ov_rise_pct"
@@ -130,7 +148,6 @@ echo "hyst_uv_mv = $&hyst_uv_mv"
 echo "hyst_ov_mv = $&hyst_ov_mv"
 echo "offset_uv_mv = $&offset_uv_mv"
 echo "offset_ov_mv = $&offset_ov_mv"
-echo "icmp_ua = $&icmp_ua"
 .endc
 
 .end
