@@ -7,9 +7,11 @@ Iload vout 0 dc 10m
 
 .control
 set noaskquit
+alter vrefs ac = 1
 noise v(vout) vrefs dec 20 10 100k
 setplot noise2
-let vn_uvrms = sqrt(onoise_total)*1e6
+* ngspice integrates the spectrum itself: onoise_total is already in V rms, not V^2
+let vn_uvrms = onoise_total*1e6
 echo "vn_uvrms = $&vn_uvrms"
 .endc
 .end
