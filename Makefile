@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl string check-generated unit signoff test sim review clean
+.PHONY: all rtl string check-generated unit signoff test sim review review-vin-late review-sink clean
 
 all: rtl string
 
@@ -36,6 +36,18 @@ test: rtl check-generated unit signoff
 sim: rtl
 	signoff sim signoff/sarsen_rail.toml wakeup --corner tt --at vset=1.2
 	$(PYTHON) scripts/plot_wakeup.py build/signoff/sarsen_rail.sim.wakeup/spec/wakeup/tt_vset_1.2/wakeup.dat doc/wakeup_tt.png
+
+# design review runs too long for CI, at 1.2 V; each prints its figures and keeps its runs in build/review
+review: review-vin-late review-sink
+
+# vin arrives 300 us after en, with vcore up
+review-vin-late: rtl
+	signoff sim signoff/sarsen_rail.toml wakeup --corner tt --at vset=1.2 --at tvin=300u --at tstop=500u --out build/review/vin_late
+
+# a 10 mA load through wake-up, at fast, slow_cold, and 1.98 V at 105 C
+review-sink: rtl
+	signoff sim signoff/sarsen_rail.toml wakeup --corner fast,slow_cold --at vset=1.2 --at rload=120 --out build/review/sink
+	signoff sim signoff/sarsen_rail.toml wakeup --corner tt --at vset=1.2 --at rload=120 --at vdd=1.98 --at temp=105 --out build/review/sink_hot
 
 clean:
 	rm -rf build spec

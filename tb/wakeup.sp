@@ -1,13 +1,15 @@
 * wakeup: whole macro with its sequencer, enable to regulation with a 1.2 kohm load
+* tvin > 0 holds vin at 0 until then (vin arriving late), rload sets the load, tstop the run.
 .include ../spice/sarsen_rail_analog.spice
 .include ../spice/sarsen_rail.spice
 .param vset=1.2 esr=0
+.param tvin=0 rload=1.2k tstop=200u
 .param code0={(vset >= 1.05) && (vset < 1.15) ? 1 : 0}
 .param code1={vset >= 1.15 ? 1 : 0}
 .param ten=10u
 
 * supplies and reference
-Vsup vsup 0 {vdd}
+Vsup vsup 0 pwl(0 {tvin > 0 ? 0 : vdd} {max(tvin, 1n)} {tvin > 0 ? 0 : vdd} {tvin + 10u} {vdd})
 Rsup vsup vin 0.2
 Vcsup vcsup 0 {vcore}
 Rcsup vcsup vcore 1
@@ -33,14 +35,23 @@ Cpg pgood 0 10f
 Cout vout cesr 1u
 Resr cesr cesl {max(esr, 1e-6)}
 Lesl cesl 0 1n
-Rload vout 0 1.2k
+Rload vout 0 {rload}
 
-.tran 50n 200u
+* tvin as a node voltage, for the control section
+Vtvin tvin_mark 0 {tvin}
+
+.tran 50n {tstop}
 .control
 set noaskquit
 run
 let iin = -i(vsup)
 wrdata wakeup.dat v(vout) iin v(pgood)
 meas tran wake_ten when v(en)=0.5 rise=1
+* the wake starts at the later of en and the start of vin's ramp
+let wake_tvin = v(tvin_mark)[0]
+if wake_tvin > wake_ten
+  let wake_ten = wake_tvin
+end
+print wake_ten
 .endc
 .end

@@ -1,0 +1,73 @@
+# Design failures
+
+Each failure met while building the first-cut transistor circuits, with its cause and fix. Runs are
+`signoff sim signoff/sarsen_rail.toml BENCH --corner CORNER` on the schematic unless a note says otherwise.
+
+## Error amplifier: Miller load on fb
+
+The first error amplifier used a wide input pair to cut offset. Its gate-drain capacitance hung
+a Miller load on fb, and with the string's 97 kohm the fb pole fell inside the crossover band.
+Fix: a pair of 16u/2u in four fingers, near weak inversion at 5 uA, which keeps fb light; the
+loop bench at slow_cold gives 56 degrees.
+
+## Gate driver: no headroom at slow
+
+A plain common-source NMOS into the 1:300 diode copy ran out of drain headroom at slow
+(1.62 V in, 105 C), where the pass gate must sit near 0.57 V for 10 mA. Fix: a
+5 kohm rppd degeneration under a wider driver near weak inversion, which sets its gm at high
+load from the resistor and leaves headroom at slow.
+
+## Gate driver: soft current cap starved
+
+The soft-mode current cap was first a series device above the degeneration. It took the
+degeneration's headroom and starved the cap current, so the output ramp stalled. Fix: the cap
+moved to the foot of the driver, below the degeneration.
+
+## Node name clash
+
+Two subcircuits used the same internal name for different nets (csrc) at the top level of a
+bench, which joined them. Fix: unique internal names.
+
+## Output discharge: timestep failure
+
+The discharge path was first an rppd resistor on top of the NMOS switch. Its edge drove the
+output with a step that the transient could not follow ("timestep too small") when dis_h rose
+with the capacitor charged. Fix: the resistor at the foot of the switch and a narrower switch,
+which keeps the 300 ohm path but softens the edge.
+
+## Bias start-up: no DC convergence
+
+A kick start-up that switched off through a sensing diode broke the operating point of the
+whole regulator at slow_cold: its sharp turn-off gave the DC solver two states to choose between.
+Fix: a trickle start-up, two long PMOS in series into the nbias diode while en_h is high, which
+leaves the zero-current state no DC solution.
+
+## Operating point of the whole regulator
+
+With the full load at once, the operating point of the settled benches did not converge. Fix: the
+benches reach it through a dc sweep of the load and a nodeset on the gate and output.
+
+## Accuracy: transient operating point
+
+When a DC point of the accuracy sweep fails, ngspice falls back to a transient operating point,
+which can settle anywhere. The accuracy post script now rejects any run whose log shows that
+fall-back instead of reporting its figure.
+
+## Power-good comparator: simulator stalls at the trip
+
+The power-good bench first swept vout as a slow transient ramp. ngspice stalled at a trip
+("timestep too small") in some runs: with the level_down outputs bare (a few aF), then, once they
+carried the sequencer's pin load, in 9 of 48 ramps of a comparator-only stress deck, in 2 of 30
+mismatch samples at tt, and at other ramp rates. Removing the hysteresis steering removed every
+stall, so the comparator's turn-over was the cause; tighter tolerances, other integration methods
+and the other matrix solver did not help. Fix, in two parts: the steering pair got its own
+well and 4u/2u devices, and the second-stage outputs 20 fF each (a cap_cmim), which left no
+stall in 96 ramps at a 0.1 us step; and the bench now reads the trip points from two dc
+sweeps, up and down, each point starting from the last, which holds the hysteresis and has no
+ramp delay in the figures.
+
+## Noise bench read as V^2
+
+The noise bench took the square root of ngspice's integrated output noise and printed 7900 uV.
+ngspice gives onoise_total already in V rms (the integral of the spectrum printed by the same
+run gives 62.5 uV). Fix: the bench prints onoise_total itself; 62.4 uV at tt.
