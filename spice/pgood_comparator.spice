@@ -26,14 +26,14 @@ XU4 ub ua vss vss sg13_hv_nmos w=2u l=16u
 
 * hysteresis current, into ub while us2 is low and into ua while it is high
 XU5 uhyst pbias usup vin sg13_hv_pmos w=1u l=20u
-XU6 ub us2 uhyst uhyst sg13_hv_pmos w=4u l=2u
-XU7 ua vref uhyst uhyst sg13_hv_pmos w=4u l=2u
+XU6 ub us2 uhyst vin sg13_hv_pmos w=4u l=2u
+XU7 ua vref uhyst vin sg13_hv_pmos w=4u l=2u
 * 1/40 of a unit, about 25 nA, shifts each trip by 2 nUT x 25 nA / 1 uA, so about 5 mV in all
 * XU6 and XU7 steer as a pair against the fixed 0.5 V on vref. Gating XU7 from the output left
 * a moment with both off, when uhyst flew up to vin and kicked the output past its rail.
-* Their own well on uhyst and 4u/2u keep the pair's threshold low and its steering smooth. With
-* 1u/0.45u on vin, 9 of 48 slow ramps of a comparator-only deck stalled at a trip in ngspice;
-* with these sizes and the caps on us2 and os2, none of 96 at a 0.1 us step.
+* The body on vin keeps XU7 off while XU6 ties uhyst to ub. In their own well on uhyst, XU7
+* turned on from ub at 105 C and the hysteresis grew to 11 to 18 mV. 4u/2u turn over more
+* smoothly than 1u/0.45u, which stalled ngspice at some trips.
 
 * second stage against one bias unit
 XU8 us2 ub vss vss sg13_hv_nmos w=2u l=2u
@@ -68,8 +68,8 @@ XO4 ob oa vss vss sg13_hv_nmos w=2u l=16u
 
 * hysteresis current
 XO5 ohyst pbias osup vin sg13_hv_pmos w=1u l=20u
-XO6 ob os2 ohyst ohyst sg13_hv_pmos w=4u l=2u
-XO7 oa vref ohyst ohyst sg13_hv_pmos w=4u l=2u
+XO6 ob os2 ohyst vin sg13_hv_pmos w=4u l=2u
+XO7 oa vref ohyst vin sg13_hv_pmos w=4u l=2u
 
 * second stage
 XO8 os2 ob vss vss sg13_hv_nmos w=2u l=2u

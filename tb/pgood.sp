@@ -90,6 +90,9 @@ CWOVOK ov_ok_h 0 10f
 CINUV uv_ok 0 5f
 CINOV ov_ok 0 5f
 
+* At a trip the solution jumps branches, which took more than the default 50 iterations at fast
+.option itl1=1000 itl2=1000
+
 * Trip points come from two dc sweeps, up and then down, in steps of 0.02% of the setting.
 * Each point starts from the last solution, so the comparators hold their state until the
 * hysteresis lets go, and a trip is read without the delay that a ramp adds. A transient ramp

@@ -60,11 +60,20 @@ The power-good bench first swept vout as a slow transient ramp. ngspice stalled 
 carried the sequencer's pin load, in 9 of 48 ramps of a comparator-only stress deck, in 2 of 30
 mismatch samples at tt, and at other ramp rates. Removing the hysteresis steering removed every
 stall, so the comparator's turn-over was the cause; tighter tolerances, other integration methods
-and the other matrix solver did not help. Fix, in two parts: the steering pair got its own
-well and 4u/2u devices, and the second-stage outputs 20 fF each (a cap_cmim), which left no
-stall in 96 ramps at a 0.1 us step; and the bench now reads the trip points from two dc
+and the other matrix solver did not help. Fix, in two parts: the steering pair got 4u/2u devices
+and the second-stage outputs 20 fF each (a cap_cmim), which with the pair in its own well left
+no stall in 96 ramps at a 0.1 us step; and the bench now reads the trip points from two dc
 sweeps, up and down, each point starting from the last, which holds the hysteresis and has no
-ramp delay in the figures.
+ramp delay in the figures. One mismatch sample at fast still failed its dc sweep at the jump
+with the default 50 iterations, so the bench allows 1000.
+
+## Power-good comparator: hysteresis tripled when hot
+
+With the steering pair in its own well on uhyst, the dc bench at slow (105 C) gave 11 to 18 mV
+of hysteresis instead of about 5 mV, and the falling trips moved out to -7.2% and +7.0%. While
+XU6 ties uhyst to ub, XU7 (gate on vref) turned on from ub at the low threshold of its own well
+and shunted ub into ua. Fix: the pair's body back on vin, whose body effect keeps XU7 off;
+6.4 mV at slow for the nominal sample.
 
 ## Noise bench read as V^2
 
