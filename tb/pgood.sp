@@ -13,10 +13,10 @@
 
 * supplies
 VVIN vin_src 0 {vdd}
-RVIN vin_src vin 10
+RVIN vin_src vin 0.2
 CVIN vin 0 10p
 VVCORE vcore_src 0 {vcore}
-RVCORE vcore_src vcore 10
+RVCORE vcore_src vcore 1
 CVCORE vcore 0 10p
 
 * reference
@@ -33,8 +33,11 @@ XBIAS vin_bias 0 bias_en_h pbias nbias bias_ok_h bias
 CWPB pbias 0 40f
 CWNB nbias 0 30f
 
-* vout, swept by the dc analyses below
-VOUT vout_src 0 dc {vset}
+* vout from 0.9 to 1.1 of the setting and back as sw goes from 0 to 2, so one dc sweep covers
+* all four trips and every point starts from the last
+VSW sw 0 dc 0
+BOUT vout_src 0 v = {0.9*vset} + {0.2*vset}*(1 - abs(v(sw) - 1))
+VSETMARK vset_mark 0 {vset}
 ROUT vout_src vout 1
 
 * tap and window selection at vin level
@@ -93,56 +96,45 @@ CINOV ov_ok 0 5f
 * At a trip the solution jumps branches, which took more than the default 50 iterations at fast
 .option itl1=1000 itl2=1000
 
-* Trip points come from two dc sweeps, up and then down, in steps of 0.02% of the setting.
+* Trip points come from one dc sweep, up and then down, in steps of 0.02% of the setting.
 * Each point starts from the last solution, so the comparators hold their state until the
 * hysteresis lets go, and a trip is read without the delay that a ramp adds. A transient ramp
-* was tried first and stalled at a trip in one run of ten (Design failures, power-good bench).
+* was tried first and stalled at a trip in one run of ten (Design failures, power-good bench),
+* and a second dc sweep downwards failed in its own operating point at the top at fast.
 .control
-* operating point at the setting: both outputs high, and the currents there
-op
-let vs = v(vout_src)
-let thr = 0.5*v(vin)
-let icmp_ua = 1e6*i(VICMP)
-let ibias_ua = 1e6*i(VIBIAS)
-echo "icmp_ua = $&icmp_ua"
-echo "ibias_ua = $&ibias_ua"
-let lo = 0.9*vs
-let hi = 1.1*vs
-let st = 0.0002*vs
-let nst = -st
+dc VSW 0 2 0.001
+
+let vs = v(vset_mark)[0]
+let thr = 0.5*v(vin)[0]
 set vsv = $&vs
 set thr = $&thr
-set lo = $&lo
-set hi = $&hi
-set st = $&st
-set nst = $&nst
 
-* output rising; each point starts from the last, so the comparators keep their state
-dc VOUT $lo $hi $st
+* currents at the setting on the way up, uv_ok_h and ov_ok_h both high
+meas dc icmp find i(VICMP) at=0.5
+meas dc ibias find i(VIBIAS) at=0.5
+let icmp_ua = 1e6*icmp
+let ibias_ua = 1e6*ibias
+echo "icmp_ua = $&icmp_ua"
+echo "ibias_ua = $&ibias_ua"
+
+* output rising, then falling
 meas dc vout_uv_rise find v(vout) when v(uv_ok_h)=$thr rise=1
 meas dc vout_ov_rise find v(vout) when v(ov_ok_h)=$thr fall=1
 meas dc uv_at_rise find v(uv) when v(uv_ok_h)=$thr rise=1
 meas dc ov_at_rise find v(ov) when v(ov_ok_h)=$thr fall=1
-set vout_uv_rise = $&vout_uv_rise
-set vout_ov_rise = $&vout_ov_rise
-set uv_at_rise = $&uv_at_rise
-set ov_at_rise = $&ov_at_rise
-
-* output falling
-dc VOUT $hi $lo $nst
 meas dc vout_ov_fall find v(vout) when v(ov_ok_h)=$thr rise=1
 meas dc vout_uv_fall find v(vout) when v(uv_ok_h)=$thr fall=1
 meas dc ov_at_fall find v(ov) when v(ov_ok_h)=$thr rise=1
 meas dc uv_at_fall find v(uv) when v(uv_ok_h)=$thr fall=1
 
-let uv_fall_pct = 100*(vout_uv_fall/$vsv - 1)
-let uv_rise_pct = 100*($vout_uv_rise/$vsv - 1)
-let ov_rise_pct = 100*($vout_ov_rise/$vsv - 1)
-let ov_fall_pct = 100*(vout_ov_fall/$vsv - 1)
-let hyst_uv_mv = 1000*($uv_at_rise - uv_at_fall)
-let hyst_ov_mv = 1000*($ov_at_rise - ov_at_fall)
-let offset_uv_mv = 1000*(($uv_at_rise + uv_at_fall)/2 - 0.5)
-let offset_ov_mv = 1000*(($ov_at_rise + ov_at_fall)/2 - 0.5)
+let uv_fall_pct = 100*(vout_uv_fall/vs - 1)
+let uv_rise_pct = 100*(vout_uv_rise/vs - 1)
+let ov_rise_pct = 100*(vout_ov_rise/vs - 1)
+let ov_fall_pct = 100*(vout_ov_fall/vs - 1)
+let hyst_uv_mv = 1000*(uv_at_rise - uv_at_fall)
+let hyst_ov_mv = 1000*(ov_at_rise - ov_at_fall)
+let offset_uv_mv = 1000*((uv_at_rise + uv_at_fall)/2 - 0.5)
+let offset_ov_mv = 1000*((ov_at_rise + ov_at_fall)/2 - 0.5)
 echo "uv_fall_pct = $&uv_fall_pct"
 echo "uv_rise_pct = $&uv_rise_pct"
 echo "ov_rise_pct = $&ov_rise_pct"

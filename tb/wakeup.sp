@@ -40,6 +40,9 @@ Rload vout 0 {rload}
 * tvin as a node voltage, for the control section
 Vtvin tvin_mark 0 {tvin}
 
+* Branches that carry only pA (the reference's source, the discharge resistor while off) failed
+* the default 1 pA current tolerance at clock edges, at slow, fast and slow_cold; 0.1 nA holds them.
+.option abstol=1e-10
 .tran 50n {tstop}
 .control
 set noaskquit

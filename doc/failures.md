@@ -57,15 +57,20 @@ fall-back instead of reporting its figure.
 
 The power-good bench first swept vout as a slow transient ramp. ngspice stalled at a trip
 ("timestep too small") in some runs: with the level_down outputs bare (a few aF), then, once they
-carried the sequencer's pin load, in 9 of 48 ramps of a comparator-only stress deck, in 2 of 30
-mismatch samples at tt, and at other ramp rates. Removing the hysteresis steering removed every
-stall, so the comparator's turn-over was the cause; tighter tolerances, other integration methods
-and the other matrix solver did not help. Fix, in two parts: the steering pair got 4u/2u devices
-and the second-stage outputs 20 fF each (a cap_cmim), which with the pair in its own well left
-no stall in 96 ramps at a 0.1 us step; and the bench now reads the trip points from two dc
-sweeps, up and down, each point starting from the last, which holds the hysteresis and has no
-ramp delay in the figures. One mismatch sample at fast still failed its dc sweep at the jump
-with the default 50 iterations, so the bench allows 1000.
+carried the sequencer's pin load, in 9 of 48 ramps of a comparator-only stress deck and in 2 of
+30 mismatch samples at tt. Removing the hysteresis steering removed every stall, so the
+comparator's turn-over was the cause; tighter tolerances, other integration methods and the
+other matrix solver did not help. The steering pair got 4u/2u devices and the second-stage
+outputs 20 fF each (a cap_cmim), which cut the stalls in the stress deck, and the bench moved to
+dc sweeps, where each point starts from the last and the comparators keep their state.
+
+The dc bench then failed in 4 of 45 mismatch samples at fast, always at the upper comparator's
+rising trip, where the solution jumps branches and gmin stepping, source stepping and the
+transient operating point all gave up. A second sweep downwards also failed once in its own
+operating point at the top. Fix: one sweep covers up and down (a behavioural source folds the
+sweep variable into a triangle), the bench's vin source impedance is the 0.2 ohm of the other
+benches instead of 10 ohm, since the output gate's current through it moved vin between Newton
+iterations, and the iteration limits are raised to 1000. The same 45 samples at fast then passed.
 
 ## Power-good comparator: hysteresis tripled when hot
 
