@@ -44,8 +44,24 @@ leaves the zero-current state no DC solution.
 
 ## Operating point of the whole regulator
 
-With the full load at once, the operating point of the settled benches did not converge. Fix: the
-benches reach it through a dc sweep of the load and a nodeset on the gate and output.
+With the full load at once, the operating point of the core benches did not converge at light
+load. Fix: the accuracy bench reaches each load through a dc sweep from 10 mA downwards, and the
+core benches set a nodeset on vout and the bias lines.
+
+## Ground current: no operating point at no load
+
+After the power-good comparator changed, the iq bench's operating point at no load fell back to
+ngspice's transient operating point and failed, at tt. Fix: the operating point starts at 10 uA
+of load, which is then removed, and the current is averaged from 450 to 500 us. It still falls
+slowly there (21.8 uA at 275 us, 21.2 uA at 475 us), so the figure reads a little high.
+
+## Wake-up: stalls at clock edges
+
+The wake-up bench stalled ("timestep too small") at a clock edge at slow (all three settings),
+at fast and at slow_cold (1.2 V). The trouble nodes were branches that carry only pA, the
+reference source and the discharge resistor while it is off, whose Newton test failed against
+the default current tolerance of 1 pA. Fix: the bench sets abstol to 0.1 nA, and every corner
+and setting then ran to the end.
 
 ## Accuracy: transient operating point
 
