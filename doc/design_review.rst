@@ -109,8 +109,8 @@ from the runs given in the last column.
        on-resistance to the string's 97 kohm at fb.
      - moderate
      - The fb pole (string, switch and pair gate) must stay above 2.5 MHz at slow_cold.
-     - Row phase_margin at slow_cold. In ``signoff run signoff/sarsen_rail.toml``: worst 64.6 degrees at tt, 56.3 degrees
-       over all corners (slow_cold, 1.0 V, ESR 0).1 The pole table is not built yet
+     - Row phase_margin at slow_cold. In ``signoff run signoff/sarsen_rail.toml``: 56.3 degrees (1.0 V, ESR 0). The
+       pole table is not built yet
        (review_error_amp_bench).
    * - 12
      - No bench measured the power-good window, and the comparators had no offset budget.
@@ -119,6 +119,9 @@ from the runs given in the last column.
        window taps, 0.6% for half the hysteresis, and 0.6% (3 mV at the 0.5 V input) for the
        comparator offset at 3 sigma.
      - Rows pgood_uv_fall, pgood_uv_rise, pgood_ov_rise, pgood_ov_fall and the two hysteresis
-       rows, pgood bench (vout swept up and down by dc sweeps) at every corner and setting with
-       5 mismatch samples. In ``signoff run signoff/sarsen_rail.toml``: worst 64.6 degrees at tt, 56.3 degrees
-       over all corners (slow_cold, 1.0 V, ESR 0).2
+       rows, pgood bench (vout swept up and back down in one dc sweep) at every corner and setting
+       with 10 mismatch samples. In ``signoff run signoff/sarsen_rail.toml``, at tt: lower trips -5.93% to -4.05%, upper
+       trips 3.97% to 5.91%, hysteresis 4.8 to 5.3 mV. Over all corners the trips stay within
+       -6.13% to -3.95% and 3.87% to 6.07%, and the hysteresis runs from 3.7 mV (slow_cold) to
+       6.5 mV (slow). Some trips converge only through ngspice's transient operating point,
+       which signoff notes.

@@ -135,6 +135,27 @@ def test_wakeup_figures_and_early_pgood():
     assert measure.wakeup_figures(time, volts, current, never, 1.2, 1.2, 10e-6)[2] == 0
 
 
+def test_run_wakeup_starts_at_the_last_printed_start(tmp_path, capsys):
+    # en at 10 us, vin late at 300 us: the deck prints wake_ten twice and the later one counts
+    time = [k * 1e-6 for k in range(501)]
+    vout = [0.0 if t < 300e-6 else min(1.2, (t - 300e-6) / 100e-6 * 1.2) for t in time]
+    current = [0.0 if t < 300e-6 else 20e-3 for t in time]
+    pgood = [1.2 if t > 420e-6 else 0.0 for t in time]
+    rows = [f"{t} {v} {t} {i} {t} {p}" for t, v, i, p in zip(time, vout, current, pgood)]
+    (tmp_path / "wakeup.dat").write_text("\n".join(rows) + "\n")
+    (tmp_path / "run.log").write_text("wake_ten = 1.0e-05\nwake_ten = 3.0e-04\n")
+    environment = {"SIGNOFF_VSET": "1.2", "SIGNOFF_VCORE": "1.2"}
+    measure.run_wakeup(str(tmp_path), environment)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["wake_us"]) == pytest.approx(98.0, rel=0.01)
+    assert float(printed["inrush_ma"]) == pytest.approx(20.0)
+    assert printed["settled"] == "1"
+    (tmp_path / "run.log").write_text("wake_ten = 3.0e-04\nwake_ten = 1.0e-05\n")
+    measure.run_wakeup(str(tmp_path), environment)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["wake_us"]) == pytest.approx(388.0, rel=0.01)
+
+
 def test_read_columns_rejects_garbled(tmp_path):
     good = tmp_path / "good.dat"
     good.write_text("0 1 0 2\n1e-6 1.1 1e-6 2.2\n")

@@ -52,13 +52,13 @@ comes from an extracted netlist.
 | Bias start-up | at most 10 us | 2.3 us | 3.4 us | bias, slow |
 | Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uV | 62.4 uV | 74.9 uV | noise, slow |
 | Power-down current, fast and 105 C (stretch) | at most 2 uA | | 0.36 uA | powerdown, fast |
-| Power-good trips, 5 mismatch samples (own rows) | 5% +- 1.5% | -5.71 to -4.05%, 4.11 to 5.89% | -5.87 to -3.95%, 4.01 to 6.05% | pgood, slow |
+| Power-good trips, 10 mismatch samples (own rows) | 5% +- 1.5% | -5.93 to -4.05%, 3.97 to 5.91% | -6.13 to -3.95%, 3.87 to 6.07% | pgood, slow |
 | Comparator hysteresis (own rows) | 2.5 to 10 mV | 4.8 to 5.3 mV | 3.7 to 6.5 mV | pgood, slow_cold and slow |
 | Output with vcore absent, vin at 1.98 V (own row) | at most 50 mV | | 0.19 mV | sequencing, fast |
 | vin current with vcore absent (own row) | at most 2 uA | | 1.1 nA | sequencing, fast |
 
 The real-number model, the sequencer's bench, reset test and flow, and the drawn core are not
-built yet; their rows stand in signoff/pending. The wake-up at the typical corner:
+built yet; their rows stand in signoff/pending. The wake-up at the typical corner, from `make sim`:
 
 ![wake-up at tt](doc/wakeup_tt.png)
 
