@@ -4,9 +4,13 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl string check-generated unit signoff test sim review review-vin-late review-sink clean
+.PHONY: all deps rtl string check-generated unit signoff test sim review review-vin-late review-sink clean
 
 all: rtl string
+
+# Python packages of the plots and the unit tests
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 rtl:
 	bash scripts/build_rtl.sh
@@ -21,7 +25,7 @@ check-generated:
 	$(PYTHON) scripts/gen_feedback_string.py
 	diff -u build/check/feedback_string.committed spice/feedback_string.spice
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
@@ -30,10 +34,10 @@ signoff: rtl
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: rtl check-generated unit signoff
+test: deps rtl check-generated unit signoff
 
 # whole macro waking up at the typical corner, with its plot
-sim: rtl
+sim: deps rtl
 	signoff sim signoff/sarsen_rail.toml wakeup --corner tt --at vset=1.2
 	$(PYTHON) scripts/plot_wakeup.py build/signoff/sarsen_rail.sim.wakeup/spec/wakeup/tt_vset_1.2/wakeup.dat doc/wakeup_tt.png
 

@@ -26,13 +26,15 @@ XNI1 pass_en_hb pass_en_h vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 * limit flag, biased only in soft mode
 XPI2 soft_hb soft_h vin vin sg13_hv_pmos w=1u l=0.45u ng=1
 XNI2 soft_hb soft_h vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMCE copy_src soft_hb vin vin sg13_hv_pmos w=2u l=0.45u ng=1
-XMCP sense gate copy_src vin sg13_hv_pmos w=1u l=0.45u ng=1
+XMCE copy_src soft_hb vin vin sg13_hv_pmos w=4u l=0.45u ng=1
+XMCP sense gate copy_src vin sg13_hv_pmos w=2u l=0.45u ng=1
 XMKE sense soft_h ksrc vss sg13_hv_nmos w=1u l=0.45u ng=1
-XMKR ksrc nbias vss vss sg13_hv_nmos w=14u l=2u ng=7
+XMKR ksrc nbias vss vss sg13_hv_nmos w=20u l=2u ng=10
 XMKO sense soft_hb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-* XMCP copies a tenth of the diode current against seven bias units, so sense rises once the
-* driver passes 70 uA, just under the cap
+* XMCP copies a fifth of the diode current against ten bias units, so sense rises once the
+* driver passes about 50 uA, well under the 80 uA cap. A tenth against seven units (70 uA) never
+* tripped at tt, slow or slow_cold: the 1 um copy and its enable's drop left it 15% short.
+* XMCE is wide so that its drop stays small against the copy's V_SG
 XPS1 sense_b sense vin vin sg13_hv_pmos w=1u l=0.45u ng=1
 XNS1 sense_b sense vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XPN1 nor_mid sense_b vin vin sg13_hv_pmos w=2u l=0.45u ng=1

@@ -1,5 +1,5 @@
 * pass_device: PMOS pass transistor with gate pull-up and output discharge
-.subckt pass_device vin vss gate vout pass_en_h dis_h
+.subckt pass_device vin vss gate vout pass_en_h dis_h nbias
 
 XMP vout gate vin vin sg13_hv_pmos w=3000u l=0.45u ng=300
 * 300 fingers of 10 um; about 0.3 V of overdrive at 10 mA, so it stays saturated with 0.42 V across it at slow
@@ -12,5 +12,11 @@ XMDS vout dis_h dsrc vss sg13_hv_nmos w=20u l=0.45u ng=2
 XRDS dsrc vss vss rppd w=4u l=4.4u b=0
 * about 300 ohm in rppd sets 3 to 4 mA at 1.2 V and keeps the switch's share small; the
 * resistor sits at the foot so that its node rests at vss while the switch is off
+
+* minimum load, ten bias units
+XMBL vout nbias vss vss sg13_hv_nmos w=20u l=2u ng=10
+* 10 uA keeps the driver above about 30 nA at no load. Below that the amplifier's output
+* falls to 0.17 V at ff and 105 C, its mirror leaves saturation, and the output sits 2.8% high.
+* nbias is at vss while the bias is off, so it draws nothing in power-down.
 
 .ends pass_device

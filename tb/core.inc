@@ -43,7 +43,7 @@ Rp2 p2s pgsel_h2 1k
 XB vin 0 en_h pbias nbias bias_ok_h bias
 XC vin 0 pbias nbias vref vsense gate soft_h ilim_h pass_en_h uv ov
 + tap_h0 tap_h1 tap_h2 tap_h3 tap_h4 tap_h5 tap_h6 tap_h7 pgsel_h0 pgsel_h1 pgsel_h2 ldo_core
-XP vin 0 gate vout pass_en_h dis_h pass_device
+XP vin 0 gate vout pass_en_h dis_h nbias pass_device
 Cgate gate 0 20f
 * pgood comparator inputs
 Cuv uv 0 50f

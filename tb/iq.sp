@@ -5,8 +5,7 @@
 
 * The operating point starts at 10 uA of load, the least that the regulator serves, and the
 * load is then removed. The operating point at no load alone fell back to ngspice's transient one
-* and failed. The current still falls slowly at the end (21.8 uA at 275 us, 21.2 uA at 475 us at
-* tt), so the figure reads a little high.
+* and failed.
 Iload vout 0 pwl(0 10u 20u 10u 21u 0)
 
 .tran 100n 500u
