@@ -7,13 +7,10 @@ XGD vin vss nbias out gate soft_h ilim_h pass_en_h gate_driver
 XFB vout vss fb uv ov tap_h0 tap_h1 tap_h2 tap_h3 tap_h4 tap_h5 tap_h6 tap_h7
 + pgsel_h0 pgsel_h1 pgsel_h2 feedback_string
 
-* Cfb, output to the mirror's diode node
-XCFB mir vout cap_cmim w=81.5u l=81.5u
-* 6640 um2 at 1.5 fF/um2 gives 10 pF; the bottom plate is on vout, so its parasitic stays off mir
-
-* wire loads
-CWOUT out vss 5f
-CWFB fb vss 10f
-CWMIR mir vss 5f
+* Cfb, output to the mirror's diode node, two halves in parallel
+XCFB1 mir vout cap_cmim w=57.7u l=57.7u
+XCFB2 mir vout cap_cmim w=57.7u l=57.7u
+* 3329 um2 at 1.5 fF/um2 gives 5 pF each, 10 pF in all; one MIM device may hold at most 5625 um2;
+* top plates on mir and bottom plates on vout, so the bottom plate's parasitic stays off mir
 
 .ends ldo_core
