@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl string check-generated unit signoff test sim review review-vin-late review-sink clean
+.PHONY: all deps rtl string layout check-generated unit signoff test sim review review-vin-late review-sink review-reenable crossings clean
 
 all: rtl string
 
@@ -18,6 +18,11 @@ rtl:
 string:
 	$(PYTHON) scripts/gen_feedback_string.py
 
+# the drawn core and its plot; klayout.db and the kit's PCells need the EDA Python
+PYTHON_EXE ?= python3
+layout:
+	$(PYTHON_EXE) layout/ldo_core.py
+
 # the committed string netlist must be what its script writes
 check-generated:
 	mkdir -p build/check
@@ -28,13 +33,13 @@ check-generated:
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: deps rtl check-generated unit signoff
+test: deps rtl layout check-generated unit signoff
 
 # whole macro waking up at the typical corner, with its plot
 sim: deps rtl
@@ -42,7 +47,7 @@ sim: deps rtl
 	$(PYTHON) scripts/plot_wakeup.py build/signoff/sarsen_rail.sim.wakeup/spec/wakeup/tt_vset_1.2/wakeup.dat doc/wakeup_tt.png
 
 # design review runs too long for CI, at 1.2 V; each prints its figures and keeps its runs in build/review
-review: review-vin-late review-sink
+review: review-vin-late review-sink review-reenable
 
 # vin arrives 300 us after en, with vcore up
 review-vin-late: rtl
@@ -52,6 +57,45 @@ review-vin-late: rtl
 review-sink: rtl
 	signoff sim signoff/sarsen_rail.toml wakeup --corner fast,slow_cold --at vset=1.2 --at rload=120 --out build/review/sink
 	signoff sim signoff/sarsen_rail.toml wakeup --corner tt --at vset=1.2 --at rload=120 --at vdd=1.98 --at temp=105 --out build/review/sink_hot
+
+# woken to 1.2 V, en low for 20 us, then en high with vsel at 1.0 V, at 10 mA and 10 uA (100 ohm
+# and 100 kohm at 1.0 V); the light load runs longer, since only the load brings the output down
+# the last few percent
+review-reenable: rtl
+	signoff sim tb/review.toml reenable --corner tt --at rload=100 --out build/review/reenable
+	signoff sim tb/review.toml reenable --corner tt --at rload=100k --at tstop=1.2m --out build/review/reenable_light
+
+# each block's shortest bench at the crossings of the specification's ranges that no CI corner
+# holds; too long for CI, each run kept in build/crossings/CROSSING/BENCH and its output in BENCH.log
+CROSSINGS := slow_cold_1v98 fast_hot_1v62 fast_rc_wcs slow_rc_bcs
+crossing_slow_cold_1v98 := signoff/sarsen_rail.toml --corner slow_cold --at vdd=1.98 --at temp=-40
+crossing_fast_hot_1v62 := signoff/sarsen_rail.toml --corner fast --at vdd=1.62 --at temp=105
+crossing_fast_rc_wcs := tb/review.toml --corner fast_rc_wcs
+crossing_slow_rc_bcs := tb/review.toml --corner slow_rc_bcs
+CROSSING_BENCHES := bias shifters pgood softcap loop accuracy loadstep psrr noload sequencing wakeup
+CROSSING_BENCHES += error_amp
+
+# signoff refuses a vcore setting on a deck that has no vcore rail (the core benches)
+crossing_vcore_slow_cold_1v98 := --at vcore=1.32
+crossing_vcore_fast_hot_1v62 := --at vcore=1.08
+CROSSING_NO_VCORE := loop accuracy error_amp
+
+# --samples 0 also drops the rows' own settings, so pgood names its three
+crossing_options_pgood := --samples 0 --at vset=1.0,1.1,1.2
+crossing_options_softcap := --samples 0
+crossing_options_accuracy := --samples 0
+crossing_options_wakeup := --at vset=1.2
+
+crossings: rtl
+	@status=0; \
+	$(foreach crossing,$(CROSSINGS),mkdir -p build/crossings/$(crossing); \
+	$(foreach bench,$(CROSSING_BENCHES),echo "== $(crossing) $(bench)"; \
+	signoff sim $(firstword $(crossing_$(crossing))) $(bench) \
+	  $(wordlist 2,99,$(crossing_$(crossing))) $(if $(filter $(bench),$(CROSSING_NO_VCORE)),,$(crossing_vcore_$(crossing))) \
+	  $(crossing_options_$(bench)) -j 2 \
+	  --out build/crossings/$(crossing)/$(bench) > build/crossings/$(crossing)/$(bench).log 2>&1 || status=1; \
+	grep -v '^Not a sign-off' build/crossings/$(crossing)/$(bench).log; )) \
+	exit $$status
 
 clean:
 	rm -rf build spec

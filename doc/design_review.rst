@@ -3,7 +3,8 @@ Design review
 
 The architecture was reviewed before any circuit was designed, by reading the specification and
 the plan and working concrete cases through them by hand. Eleven faults came out of it, and a
-second reading of the plan added one more (12). The plan was fixed for each, and the table
+second reading of the plan added one more (12). The plan for the drawn core was read once more
+before it was drawn (13, 14 and 17). The plan was fixed for each, and the table
 keeps what was found, how serious it was, what the design does about it and which test or run
 covers it now. Figures are from the schematic, at the typical corner unless another is named,
 from the runs given in the last column.
@@ -33,8 +34,13 @@ from the runs given in the last column.
        lead pair and 1.6% of total error.
      - Rows phase_margin and output_accuracy (30 mismatch samples at each corner). In ``signoff run signoff/sarsen_rail.toml``: worst error 1.68% at tt and
        1.84% over all corners (slow); phase margin as in 1.
-       The error amplifier's own pole table at slow_cold and fast is not built yet
-       (review_error_amp_bench in the pending list).
+       The error amplifier's own bench (rows ea_gain, ea_tail_margin, ea_fb_pole, at every
+       corner, 1.0 and 1.2 V, worst of 10 uA, 1 mA and 10 mA) gives a gain of 40.9 dB (slow) to
+       44.7 dB (slow_cold). Its pole table, in MHz at 10 uA, 1 mA and 10 mA: at slow_cold the
+       output pole 0.52, 0.38, 0.39, the mirror pole 0.61, 0.52, 0.47, the gate pole 0.126,
+       2.44, 11.1 and the fb pole 1.45, 1.45, 1.27; at fast 0.84, 0.59, 0.54, then 0.95, 0.87,
+       0.71, then 0.141, 2.06, 11.4 and 2.25, 2.20, 1.87. The output and mirror poles sit in the
+       crossover band rather than 3 times above it, yet the loop keeps its margin (case 1).
    * - 3
      - The pass pull-up was off in OFF and nothing held the gate, so with vcore absent and vin at
        1.98 V a floating shifter could turn the pass device on (120 to 180 mA).
@@ -53,7 +59,10 @@ from the runs given in the last column.
        without it return to OFF.
      - ``make review-vin-late``: the wake-up bench with vin arriving 300 us after en, tt, 1.2 V.
        ``make review-vin-late`` gave a wake-up of 114.7 us from vin's arrival, a
-       peak vin current of 27.75 mA (as with vin present) and settled 1. The vin sag run is not built yet (review_vin_sag in the pending list).
+       peak vin current of 27.75 mA (as with vin present) and settled 1.
+       Rows vin_sag_deviation and vin_sag_recovered, vin sag bench at every corner (vin to
+       1.62 V for 20 us with 1 us edges at 10 mA, from 1.98 V at the slow corners): the output
+       stayed within 0.46% of 1.2 V (3.0 mV at most) and was back within 2.5% 20 us after.
    * - 5
      - Soft mode ended on a cycle count while the clamp moved 2 to 1 over process and
        temperature. At fast with a 10 mA sink the release came with the driver at its cap, giving
@@ -71,8 +80,10 @@ from the runs given in the last column.
      - moderate
      - The pair sits in its own well tied to its source, near weak inversion, and the tail runs
        at a W/L of 2 for about 0.1 V of saturation voltage.
-     - The error amplifier's bench with its tail margin at slow_cold is not built yet
-       (review_error_amp_bench). The accuracy and loop rows at slow_cold pass through it.
+     - Row ea_tail_margin, error amplifier bench at every corner: 61 mV at slow_cold, 71 mV at
+       slow, 273 mV at tt. At the crossing of ss devices with low rppd (1.62 V, 105 C) it falls
+       to 11 mV, because the bias current goes as 1/R squared (doc/crossings.md, listed in
+       signoff/pending).
    * - 7
      - Re-enabled to 1.0 V with the output still at 1.2 V, the regulator can only source, so the
        output stays 20% high for about 12 ms at 10 uA, and a slow crossing reaches the logic
@@ -81,15 +92,19 @@ from the runs given in the last column.
      - An output discharge (NMOS and about 300 ohm of rppd) in OFF and in SETTLE while ov_ok is
        low, two-flip-flop synchronisers on every status line, and about 5 mV of hysteresis in the
        comparators.
-     - The re-enable run is not built yet (review_reenable). The hysteresis is held by the
-       pgood_uv_hysteresis and pgood_ov_hysteresis rows (case 12).
+     - ``make review-reenable`` (tt, woken to 1.2 V, en low, then en high at 1.0 V). With 10 mA
+       the output was within 2% of 1.0 V with pgood high 103.5 us after the second en. With
+       10 uA the discharge stopped when ov_ok rose near +4%, pgood was asserted with the output
+       3.5% high, and the output took 863 us to come within 2% (listed in signoff/pending). The
+       hysteresis is held by the pgood_uv_hysteresis and pgood_ov_hysteresis rows (case 12).
    * - 8
      - The bias start-up branch injected whenever the mirror carried no current, which is all of
        OFF.
      - moderate
      - The start-up trickle is gated by en_h.
-     - Row powerdown_current at fast and 105 C. In ``signoff run signoff/sarsen_rail.toml``: 0.36 uA counting vin and vcore. The bench does not print the start-up
-       branch's own current yet (review_startup_current).
+     - Row powerdown_current at fast and 105 C. In ``signoff run signoff/sarsen_rail.toml``: 0.36 uA counting vin and vcore. The bench also prints the start-up
+       trickle's channel current, 2.5e-23 nA there, and the bias bench prints it on (42 to 146 nA
+       over the corners) and off (0.011 nA or less).
    * - 9
      - The power-down figure cannot see the sequencer's clock power (about 0.4 uA at 1 MHz),
        because d_cosim draws no current.
@@ -103,15 +118,18 @@ from the runs given in the last column.
      - checked, no change
      - Once the core is drawn, its layout key in signoff/sarsen_rail.toml makes every row there
        simulate the extracted core.
-     - Not built yet: the drawn core has no layout key (ldo_core_layout).
+     - ldo_core carries its layout key in signoff/sarsen_rail.toml, so every row there simulates
+       the capacitance extraction of the drawing, and signoff/ldo_core.toml adds drc, lvs and
+       the phase_margin row on the core alone. Figures in the README's results table.
    * - 11
      - The NMOS tap switches keep about 0.18 V of overdrive at slow_cold, which adds their
        on-resistance to the string's 97 kohm at fb.
      - moderate
      - The fb pole (string, switch and pair gate) must stay above 2.5 MHz at slow_cold.
-     - Row phase_margin at slow_cold. In ``signoff run signoff/sarsen_rail.toml``: 56.3 degrees (1.0 V, ESR 0). The
-       pole table is not built yet
-       (review_error_amp_bench).
+     - Row ea_fb_pole, error amplifier bench: 1.27 MHz at slow_cold and 1.87 MHz at fast, under
+       the 2.5 MHz budget at every corner, because the pair's gate-drain capacitance is
+       multiplied by the gain onto fb (listed in signoff/pending). Row phase_margin at slow_cold
+       still holds on the extracted core (README).
    * - 12
      - No bench measured the power-good window, and the comparators had no offset budget.
      - moderate
@@ -125,3 +143,29 @@ from the runs given in the last column.
        -6.13% to -3.95% and 3.87% to 6.07%, and the hysteresis runs from 3.7 mV (slow_cold) to
        6.5 mV (slow). Some trips converge only through ngspice's transient operating point,
        which signoff notes.
+   * - 13
+     - Cfb as one 10 pF cap_cmim is about 6640 um2, over the 5625 um2 that the kit's deck allows
+       in one MIM device (MIM.g), and past the PCell's 8 pF, so the drawn core would fail drc.
+     - serious
+     - Cfb is two cap_cmim of 57.7 um square (about 5 pF each) in parallel, top plates on mir,
+       in the schematic and the layout alike.
+     - drc and lvs of ``signoff run signoff/ldo_core.toml``: zero drc errors in the kit's deck
+       (the maximal deck of extra rules included) and an lvs match with both halves.
+   * - 14
+     - Once the core has its layout key, the rows read the extraction of the unchanged drawing,
+       so the Cfb fault patched into the schematic alone would move no figure and the faults
+       check would fail.
+     - serious
+     - The fault makes the same slip in spice/ldo_core.spice and layout/ldo_core.py, and its
+       entry rebuilds the core with ``make layout``.
+     - Fault cfb_on_output_node in both configurations. In ``signoff run signoff/ldo_core.toml``
+       it drove the extracted phase margin to -4.7 degrees (slow_cold, 1.1 V).
+   * - 17
+     - A shorted string unit, offered as the layout fault, moves the resistance by under 1%,
+       which lvs tolerates, and the output by about 0.5%, which the accuracy row absorbs.
+     - moderate
+     - The layout fault leaves out the substrate ties above and below the amplifier's NMOS
+       mirror, so those devices lie more than 20 um from a tie.
+     - Fault mirror_ties_left_out in signoff/ldo_core.toml, a patch to the layout script alone.
+       In ``signoff run signoff/ldo_core.toml`` drc refused it under the latch-up rule LU.b on
+       ten mirror units, while lvs still matched.

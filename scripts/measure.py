@@ -137,7 +137,16 @@ def worst(values, largest=True):
 
 # command line, run by signoff as a post script in $SIGNOFF_DIR
 
+def reject_transient_op(folder, bench):
+    """A failed operating point that ngspice replaced by a transient one can settle anywhere."""
+    with open(os.path.join(folder, "run.log")) as handle:
+        for line in handle:
+            if "Transient op started" in line:
+                raise MeasureError(f"{bench}: an operating point fell back to a transient one")
+
+
 def run_loop(folder):
+    reject_transient_op(folder, "loop")
     files = sorted(glob.glob(os.path.join(folder, "loop_*.dat")))
     if not files:
         raise MeasureError("loop: no loop_*.dat written")
@@ -192,12 +201,10 @@ ACCURACY_SETTINGS = ("1.0", "1.1", "1.2")
 
 def run_accuracy(folder):
     """Worst output error over the settings, from the extremes each setting's sweep printed."""
+    reject_transient_op(folder, "accuracy")
     values = {}
     with open(os.path.join(folder, "run.log")) as handle:
         for line in handle:
-            # a DC point that falls back to a transient operating point can settle anywhere
-            if "Transient op started" in line:
-                raise MeasureError("accuracy: an operating point fell back to a transient one")
             found = re.match(r"^\s*error_(max|min)_pct_([0-9.]+)\s*=\s*(\S*)\s*$", line)
             if found:
                 try:

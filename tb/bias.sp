@@ -60,7 +60,7 @@ xdown_b vin_b vcore 0 ok_b ok_core_b level_down
 xbuf_b ok_logic_b ok_core_b vcore 0 sg13g2_buf_1
 
 .control
-save time i(vunit_a) i(vunit_b) i(vblock_a) i(vblock_b) v(ok_a) v(ok_b) v(vin_a) v(vin_b)
+save time i(vunit_a) i(vunit_b) i(vblock_a) i(vblock_b) v(ok_a) v(ok_b) v(vin_a) v(vin_b) @n.xbias_a.xtrk2.nsg13_hv_pmos[ids]
 tran 5n 40u 0 20n
 
 * An aborted transient would give a false final value, so nothing is printed then.
@@ -105,6 +105,11 @@ let ok_off = v(ok_a)[last] lt (0.1 * v(vin_a)[last])
 let ibias = final_a * 1e6
 let ibias_ramp = final_b * 1e6
 
+* start-up trickle's channel current into nbias, on and then off again in copy a
+let trickle = abs(@n.xbias_a.xtrk2.nsg13_hv_pmos[ids])
+let trickle_on = vecmax(trickle * on_a) * 1e9
+let trickle_off = vecmax(trickle * ((time gt 38u) * (time lt 39.9u))) * 1e9
+
 * A copy stuck near zero current has no start-up time, so none is printed.
 if complete
   if (final_a gt 0.2u) * (final_b gt 0.2u)
@@ -121,6 +126,8 @@ if complete
   echo "ioff_bias_na = $&ioff"
   echo "bias_ok = $&ok"
   echo "bias_off_ok = $&ok_off"
+  echo "trickle_on_na = $&trickle_on"
+  echo "trickle_off_na = $&trickle_off"
 else
   echo "transient stopped early, no figures"
 end

@@ -17,6 +17,11 @@ Resr cesr cesl {max(esr, 1e-6)}
 Lesl cesl 0 1n
 Iload vout 0 dc 10u
 
+* At slow_cold, 1.0 V and 32 uA the operating point ran out of the default 100 iterations in
+* every gmin step, and ngspice's transient fall-back through Lbrk is false.
+.option itl1=1000
+.nodeset v(xc.out)=0.7 v(xc.mir)=0.8 v(gate)={vdd-0.75}
+
 .control
 set noaskquit
 foreach il 10u 32u 100u 320u 1m 3.2m 10m

@@ -101,3 +101,93 @@ and shunted ub into ua. Fix: the pair's body back on vin, whose body effect keep
 The noise bench took the square root of ngspice's integrated output noise and printed 7900 uV.
 ngspice gives onoise_total already in V rms (the integral of the spectrum printed by the same
 run gives 62.5 uV). Fix: the bench prints onoise_total itself; 62.4 uV at tt.
+
+## No load: output 2.8% high when hot
+
+With no load the pass device must carry only the string's 3 uA, so the driver falls to about
+10 nA. At ff, 1.62 V and 105 C its gate then needs only 0.17 V, the amplifier's output follows it
+down, the mirror device on that side leaves saturation, and the amplifier's gain falls to about 8.
+A dc sweep of the load down to zero (`signoff sim` with the no-load deck at fast, 1.62 V, 105 C)
+settled the output at 1.2333 V, 2.8% high, and a 4 ms transient was still rising through 1.7%.
+Fix: a minimum load of ten bias units (10 uA from nbias) in the pass device block, off with the
+bias. The same corner then settles at 0.94% within 1 ms, and the ground current at tt goes from
+21 to 33 uA. The noload rows hold the settled error and its drift at both hot corners.
+
+## Gate driver: limit flag never raised
+
+The first soft-mode bench (softcap) showed ilim_h low at tt, slow and slow_cold with the driver at
+its cap. The flag compared a 1 um copy of the 10 um diode finger, behind a 2 um enable switch,
+with seven bias units, so it tripped at 70 uA of driver current against a cap of about 80 uA.
+The narrow copy and the switch's drop left the copy about 15% short, and it never crossed. Fix:
+a 2 um copy (a fifth) behind a 4 um switch against ten units, so it trips near 50 uA. The nominal
+sample then flags at every corner, but at slow the bias unit grows by about 40% while the
+driver's most current is set by its degeneration and input swing, so 9 of 30 mismatch samples
+still miss there (listed in signoff/pending).
+
+## Feedback string layout: implant slits
+
+The rppd PCell draws its pSD and EXTBlock 0.02 um narrower over the heads than over the body.
+With the units at a 1.4 um pitch this left 0.04 um slits between neighbours, and the kit's
+maximal deck flagged 1620 pSD.b and 540 EXTB.b errors. Fix: one pSD and EXTBlock rectangle over
+each whole row of units.
+
+## Feedback string layout: via_stack PCell
+
+The kit's via_stack PCell stops with a TypeError when its column and row counts are given as
+strings. The string's vias are drawn as plain shapes instead.
+
+## Drawn core: phase margin lost on the amplifier output
+
+The first drawing of the core gave 60.3 degrees at tt against 65.6 on the schematic. The
+amplifier output carried 41 fF of wiring, because its buses ran to a long Metal4 spine and its
+track lay beside the pass gate's. Deleting only that net's extracted capacitors brought the margin
+back to 65.5 degrees, while those of mir, fb, gate and cs moved it 0.3 degrees or less. Fix: the
+output's buses span only their own units, the pair is centred over the mirror so that one Metal3
+line joins its four pieces, and the driver sits right under the mirror. That gives 17.8 fF and
+63.4 degrees on the extracted core.
+
+## Layout script: PCell library race
+
+The kit's PCell library writes preprocessed modules under fixed names in /tmp, so two layout
+builds at once (the two fault builds of the faults check) crashed with a missing file. The script
+now gives each run a temporary folder of its own.
+
+## Loop bench: operating point at slow_cold
+
+After Cfb was split and the core's wire loads were removed, the schematic loop bench lost its
+operating point at slow_cold, 1.0 V and 32 uA. Every gmin and source step ran out of iterations,
+and ngspice's transient fall-back through the 1 MH break inductor gave a false point (vout at
+-0.12 V). The measure script refused it, since the loop gain came out below 1. Fix: the bench
+raises the operating point's iteration limit and gives nodesets on the amplifier output, mir and
+the pass gate, and the loop measurement now refuses any run whose log shows the transient
+fall-back, as the accuracy measurement already did.
+
+## Power-good ramp: stalls at the trips
+
+The power-good trips were to move from dc sweeps to a slow transient ramp, so that no figure
+rests on ngspice's transient operating point. With the ramp at 200 us for each 1% of the setting
+(the read-out delay of a 10 us ramp moved the rising trip by 0.14% of the setting), 16 of 30 runs
+at tt stopped with "timestep too small", always at a trip. Each of these was tried on the 16 runs:
+removing the hysteresis steering (1 still stalled), gating the steering pair from the output (13,
+and the hysteresis collapsed), a 16u/2u steering pair (9), 20 fF on uhyst (7), 50 fF on ub (7),
+100 fF on us2 (12), gmin of 1e-10 (10), trapezoidal integration (12), a smaller charge tolerance
+(11), trtol of 0.05 (9), and a ten times smaller step limit (4 of the first 13). The first Newton
+failure seems to diverge in one regenerative step about 10 ns long, against steps of 0.4 to 4 us,
+and the model gives the retry no voltage limiting to recover. The dc-sweep bench stays, and the
+ramp is listed in signoff/pending.
+
+## Error amplifier: fb pole under its budget
+
+The error amplifier's own bench reads the fb pole at 1.27 MHz (slow_cold) to 1.87 MHz (fast)
+against the 2.5 MHz of the design review. With the amplifier's output held by a large capacitor
+it is 5.5 MHz, about 0.29 pF against the string's 97 kohm, so about 0.6 pF more comes from the
+input pair's gate-drain capacitance multiplied by the gain. The loop keeps 55 degrees or more on
+the extracted core, and the row is listed in signoff/pending.
+
+## Re-enable at light load: pgood while 3.5% high
+
+Woken to 1.2 V, then re-enabled at 1.0 V with 10 uA of load, the output discharge took the output
+from 1.18 V to about 1.036 V and stopped when the upper comparator released ov_ok near +4%. pgood
+was asserted 206 us after en with the output 3.5% high, and the 22.5 uA of load, minimum load and
+string brought it within 2.5% only after about 860 us. The sequencer should hold the discharge
+longer (a time after ov_ok rises, or a tighter tap); this is listed in signoff/pending.
