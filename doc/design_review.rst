@@ -6,8 +6,10 @@ the plan and working concrete cases through them by hand. Eleven faults came out
 second reading of the plan added one more (12). The plan for the drawn core was read once more
 before it was drawn (13, 14 and 17). The plan was fixed for each, and the table
 keeps what was found, how serious it was, what the design does about it and which test or run
-covers it now. Figures are from the schematic, at the typical corner unless another is named,
-from the runs given in the last column.
+covers it now. Figures are at the typical corner unless another is named, from the runs given
+in the last column. Rows of ``signoff run signoff/sarsen_rail.toml`` simulate the drawn core's
+extraction and the other blocks' schematics; the error amplifier's own bench and the make
+targets run on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -24,18 +26,18 @@ from the runs given in the last column.
      - serious
      - The driver is loaded by a diode-connected 1:300 copy of one pass finger, so the gate is a
        low-impedance node whose pole follows the load (gate_driver).
-     - Row phase_margin, loop bench at every corner, setting and ESR. In ``signoff run signoff/sarsen_rail.toml``: worst 64.6 degrees at tt, 56.3 degrees
-       over all corners (slow_cold, 1.0 V, ESR 0).
+     - Row phase_margin, loop bench at every corner, setting and ESR. In ``signoff run signoff/sarsen_rail.toml``: worst 63.4 degrees at tt, 55.4 degrees
+       over all corners (slow_cold, 1.0 V, ESR 0), on the extracted core.
    * - 2
      - The first loop budget asked for a crossover, gain and load regulation that cannot hold
        together (31 dB at 300 kHz gives 2.9% of error).
      - serious
      - The loop is budgeted around 40 dB with the crossover at 0.4 to 0.9 MHz at 10 mA, Cfb as a
        lead pair and 1.6% of total error.
-     - Rows phase_margin and output_accuracy (30 mismatch samples at each corner). In ``signoff run signoff/sarsen_rail.toml``: worst error 1.68% at tt and
-       1.84% over all corners (slow); phase margin as in 1.
+     - Rows phase_margin and output_accuracy (30 mismatch samples at each corner). In ``signoff run signoff/sarsen_rail.toml``: worst error 1.31% at tt and
+       1.42% over all corners (slow); phase margin as in 1.
        The error amplifier's own bench (rows ea_gain, ea_tail_margin, ea_fb_pole, at every
-       corner, 1.0 and 1.2 V, worst of 10 uA, 1 mA and 10 mA) gives a gain of 40.9 dB (slow) to
+       corner, 1.0 and 1.2 V, worst of 10 uA, 1 mA and 10 mA) gives a gain of 40.8 dB (slow, 1.0 V) to
        44.7 dB (slow_cold). Its pole table, in MHz at 10 uA, 1 mA and 10 mA: at slow_cold the
        output pole 0.52, 0.38, 0.39, the mirror pole 0.61, 0.52, 0.47, the gate pole 0.126,
        2.44, 11.1 and the fb pole 1.45, 1.45, 1.27; at fast 0.84, 0.59, 0.54, then 0.95, 0.87,
@@ -49,8 +51,8 @@ from the runs given in the last column.
        vcore_monitor holds every shifter at 0 below about 0.8 V, and the driver input is pulled
        to vss while pass_en_h is 0.
      - Rows sequencing_hold_vout and sequencing_hold_current, sequencing bench: vin at 1.98 V with
-       vcore at 0 for 500 us and then ramped, at fast and slow_cold. In ``signoff run signoff/sarsen_rail.toml``: output at most 0.19 mV (fast) and
-       0.12 mV (slow_cold), vin current 1.1 nA at both.
+       vcore at 0 for 500 us and then ramped, at fast and slow_cold. In ``signoff run signoff/sarsen_rail.toml``: output at most 0.20 mV (fast) and
+       0.13 mV (slow_cold), vin current 1.2 nA at both.
    * - 4
      - A sequencer on cycle counts alone, with en and vcore up and vin arriving at 300 us, had
        reached the 1.2 V tap with soft mode off, so vin's arrival gave an unclamped start.
@@ -142,7 +144,9 @@ from the runs given in the last column.
        trips 3.97% to 5.91%, hysteresis 4.8 to 5.3 mV. Over all corners the trips stay within
        -6.13% to -3.95% and 3.87% to 6.07%, and the hysteresis runs from 3.7 mV (slow_cold) to
        6.5 mV (slow). Some trips converge only through ngspice's transient operating point,
-       which signoff notes.
+       which signoff notes. A transient ramp in
+       their place stalled at a trip in 16 of 30 runs (doc/failures.md), so it is listed in
+       signoff/pending.
    * - 13
      - Cfb as one 10 pF cap_cmim is about 6640 um2, over the 5625 um2 that the kit's deck allows
        in one MIM device (MIM.g), and past the PCell's 8 pF, so the drawn core would fail drc.

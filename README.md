@@ -28,37 +28,77 @@ pgood once the window comparator agrees.
     └◄── level_shifter x16, held by vcore_monitor ◄── sequencer
 ```
 
-The drawn core will hold error_amp, gate_driver, Cfb and feedback_string. Every analog device is
-an sg13_hv transistor, an rppd resistor or a cap_cmim capacitor.
+The drawn core, ldo_core, holds error_amp, gate_driver, Cfb and feedback_string. Every analog
+device is an sg13_hv transistor, an rppd resistor or a cap_cmim capacitor.
+
+## Drawn core
+
+layout/ldo_core.py draws the core with klayout.db and the kit's PCells and writes
+build/gds/ldo_core.gds (never committed). It measures 154.1 by 155.6 um, 23,972 um2. The input
+pair is a common-centroid quad (ABBA over BAAB) in its own n-well on the common source, with
+dummies, and the NMOS mirror is interdigitated the same way. The 264 string units
+(layout/feedback_string.py) lie in six rows of 44 with a dummy at each end of every row, and the
+rows are folded so that the string's segments share the array's gradients. Cfb is two 57.7 um
+cap_cmim squares across the top, since one MIM device may hold at most 5625 um2. The driver's
+diode is one finger of the pass device's shape.
+
+![drawn core](doc/ldo_core_layout.png)
+
+`signoff run signoff/ldo_core.toml` finds no DRC error in the kit's deck (the maximal deck of
+extra rules included), matches LVS with 307 devices, and holds phase_margin on the extracted core
+at every corner. Every row of signoff/sarsen_rail.toml simulates the same extraction
+(capacitance only, 892 fF of wiring) in place of the core's schematic; the other blocks are not
+drawn yet and stay schematic there.
 
 ## Results
 
-Every figure below comes from the schematic, in `signoff run signoff/sarsen_rail.toml` (the run
-that CI makes), at the four corners tt, slow (ss, 1.62 V, 105 C), fast (ff, 1.98 V, -40 C) and
-slow_cold (ss, 1.62 V, -40 C). The worst value over the corners is given, with the bench and
-the place that gave it, and the typical value beside it. No layout is drawn yet, so no figure
-comes from an extracted netlist.
+The extracted figures below come from `signoff run signoff/sarsen_rail.toml` as `.ci/run` makes
+it, at the four corners tt, slow (ss, 1.62 V, 105 C), fast (ff, 1.98 V, -40 C) and slow_cold
+(ss, 1.62 V, -40 C). The undershoot comes from `signoff sim signoff/sarsen_rail.toml loadstep`
+at all corners, run after its bench was mended (doc/failures.md). The schematic figures come
+from `signoff sim signoff/sarsen_rail.toml loadstep loop psrr accuracy wakeup iq --schematic`.
+The worst value over the corners is given with the place that gave it, and the typical one
+beside it.
 
-| Row | Limit | Typical | Worst | Bench, where |
+| Row | Limit | Extracted, typical | Extracted, worst | Where | Schematic, worst |
+|---|---|---|---|---|---|
+| Load-step undershoot, 100 uA to 10 mA | at most 50 mV | 5.37 mV | 7.22 mV | slow, 1.2 V, ESR 0 | 7.22 mV |
+| Phase margin, 10 uA to 10 mA, ESR 0 and 0.1 ohm | at least 45 deg | 63.4 deg | 55.4 deg | slow_cold, 1.0 V, ESR 0 | 57.0 deg |
+| Output accuracy, 30 mismatch samples | at most 2.5% | 1.31% | 1.42% | slow | 1.77% |
+| Wake-up to within 2% of 1.2 V, 1 mA | at most 150 us | 111.7 us | 121.3 us | slow_cold | 121.3 us |
+| Inrush during wake-up | at most 50 mA | 27.8 mA | 32.9 mA | fast, 1.0 V | 33.0 mA |
+| PSRR at 100 kHz, 10 mA, 1.8 V | at least 30 dB | 47.8 dB | 44.7 dB | slow_cold, 1.2 V | 44.8 dB |
+| Ground current at no load (typical only) | at most 80 uA | 33.0 uA | | tt | 33.0 uA |
+| Whole macro wakes to each setting with pgood | settled | 1 | 1 | every corner and setting | 1 |
+| Bias start-up (bias block, schematic) | at most 10 us | 2.3 us | 3.4 us | slow | |
+| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uV | 62.4 uV | 74.9 uV | slow | |
+| Power-down current, fast and 105 C (stretch) | at most 2 uA | | 0.36 uA | fast, 105 C | |
+
+The project's own rows, in the same run:
+
+| Row | Bound | Typical | Worst | Where |
 |---|---|---|---|---|
-| Load-step undershoot, 100 uA to 10 mA | at most 50 mV | 5.4 mV | 7.3 mV | loadstep, slow, 1.2 V |
-| Phase margin, 10 uA to 10 mA, ESR 0 and 0.1 ohm | at least 45 deg | 64.6 deg | 56.3 deg | loop, slow_cold, 1.0 V |
-| Output accuracy, 30 mismatch samples | at most 2.5% | 1.68% | 1.84% | accuracy, slow |
-| Wake-up to within 2% of 1.2 V, 1 mA | at most 150 us | 110.7 us | 115.1 us | wakeup, slow |
-| Inrush during wake-up | at most 50 mA | 27.8 mA | 32.8 mA | wakeup, fast |
-| PSRR at 100 kHz, 10 mA, 1.8 V | at least 30 dB | 47.9 dB | 44.8 dB | psrr, slow_cold, 1.2 V |
-| Ground current at no load (typical only) | at most 80 uA | 21.2 uA | | iq, tt |
-| Whole macro wakes to each setting with pgood | settled | 1 | 1 | wakeup, every corner and setting |
-| Bias start-up | at most 10 us | 2.3 us | 3.4 us | bias, slow |
-| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uV | 62.4 uV | 74.9 uV | noise, slow |
-| Power-down current, fast and 105 C (stretch) | at most 2 uA | | 0.36 uA | powerdown, fast |
-| Power-good trips, 10 mismatch samples (own rows) | 5% +- 1.5% | -5.93 to -4.05%, 3.97 to 5.91% | -6.13 to -3.95%, 3.87 to 6.07% | pgood, slow |
-| Comparator hysteresis (own rows) | 2.5 to 10 mV | 4.8 to 5.3 mV | 3.7 to 6.5 mV | pgood, slow_cold and slow |
-| Output with vcore absent, vin at 1.98 V (own row) | at most 50 mV | | 0.19 mV | sequencing, fast |
-| vin current with vcore absent (own row) | at most 2 uA | | 1.1 nA | sequencing, fast |
+| Output with no load, settled | at most 2.5% | | 1.04% | fast devices, 105 C, 1.98 V |
+| No-load drift, 3 to 4 ms after the load is removed | at most 0.05% | | 0% | slow and fast, 105 C |
+| Pass current at the soft-mode cap, 30 mismatch samples | at most 50 mA | 22.0 to 30.5 mA | 37.9 mA | fast |
+| ilim_h raised at the cap, 30 mismatch samples | 1 | 1 | 0 in 10 of 120 samples | slow (listed in signoff/pending) |
+| Power-good trips, 10 mismatch samples | 5% +- 1.5% | -5.93 to -4.05%, 3.97 to 5.91% | -6.13 to -3.95%, 3.87 to 6.07% | slow |
+| Comparator hysteresis | 2.5 to 10 mV | 4.8 to 5.3 mV | 3.7 to 6.5 mV | slow_cold and slow |
+| Error amplifier gain with its loads | at least 40 dB | 42.8 dB | 40.8 dB | slow, 1.0 V |
+| Error amplifier tail margin | at least 50 mV | 273 mV | 61 mV | slow_cold |
+| Error amplifier fb pole | at least 2.5 MHz | 1.54 MHz | 1.27 MHz | slow_cold (missed, listed in signoff/pending) |
+| Output error through a vin sag to 1.62 V, 10 mA | at most 2.5% | 0.27% | 0.47% | slow |
+| Output with vcore absent, vin at 1.98 V | at most 50 mV | | 0.20 mV | fast |
+| vin current with vcore absent | at most 2 uA | | 1.2 nA | fast |
 
-The real-number model, the sequencer's bench, reset test and flow, and the drawn core are not
-built yet; their rows stand in signoff/pending. The wake-up at the typical corner, from `make sim`:
+With no load the output settles within 1 ms and stays there: 0.50% above 1.2 V at slow and
+1.04% above at ff devices, 105 C and 1.98 V (rows noload_error and noload_drift). A minimum load
+of 10 uA inside the pass device block holds it there (doc/failures.md).
+
+The real-number model, the sequencer's bench, reset test and flow, and the datasheet are not
+built yet; their rows and parts stand in signoff/pending with every other open item. Each block's
+shortest bench was also run at the crossings of the specification's ranges that no CI corner
+holds, with the results in doc/crossings.md. The wake-up at the typical corner, from `make sim`:
 
 ![wake-up at tt](doc/wakeup_tt.png)
 
@@ -67,11 +107,14 @@ built yet; their rows stand in signoff/pending. The wake-up at the typical corne
 | Command | What it does |
 |---|---|
 | `make sim` | the whole macro waking up at the typical corner at 1.2 V, and its plot doc/wakeup_tt.png (vout, vin current, pgood) |
-| `make test` | what CI runs: the sequencer built for d_cosim, the generated string netlist checked, the unit tests, and `signoff run` on each configuration in signoff/ |
-| `make review` | the design review runs too long for CI (vin arriving late, a 10 mA load through wake-up) |
+| `make test` | what CI runs: the sequencer built for d_cosim, the core drawn, the generated string netlist checked, the unit tests, and `signoff run` on each configuration in signoff/ |
+| `make layout` | the drawn core, build/gds/ldo_core.gds, and its plot doc/ldo_core_layout.png |
+| `make review` | the design review runs too long for CI (vin arriving late, a 10 mA load through wake-up, re-enable to a lower setting) |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, results kept in build/crossings |
 
-`make sim` needs matplotlib and `make test` needs pytest (`python3 -m pip install matplotlib pytest`),
-besides ngspice, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT.
+`make sim` and `make test` install the Python packages they use from requirements.txt. Besides
+those, the project needs ngspice, Icarus Verilog, KLayout's Python module in `$PYTHON_EXE`
+(for the layout script) and the IHP SG13G2 kit under PDK_ROOT.
 
 ## Sign-off
 
@@ -80,14 +123,26 @@ project builds against the locked limits in signoff/sarsen_rail.limits.toml. Its
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in
 signoff/pending with its reason, which CI prints after the run.
 
+Two configurations are signed off. signoff/sarsen_rail.toml holds every row of the specification
+on the whole regulator, with the drawn core extracted. signoff/ldo_core.toml holds the drawn core
+alone, with drc, lvs and its own phase_margin row.
+
+The specification also asks for a script of our own that measures two of the kit's rules, the
+latch-up distance to a substrate tie (LU.b) and the spacing beside wide metal (M1.e, Mn.e and
+TM2.bR). That script is not written, so that check is not made by the project. signoff's drc
+runs the kit's full KLayout deck, which holds both rules, and the project writes no second
+check of what signoff checks. The planted layout fault (mirror_ties_left_out) shows LU.b at work:
+drc refuses the core with the mirror's substrate ties left out.
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the levels above them; feedback_string.spice is written by scripts/gen_feedback_string.py |
+| layout/ | the layout script of the drawn core and its string cell |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| tb/ | the ngspice benches |
+| tb/ | the ngspice benches, and tb/review.toml, the configuration of the runs outside CI (crossings, re-enable) |
 | scripts/ | the bench measurements, the string generator, the sequencer build and the plot |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurements, and the planted faults |
-| doc/ | the design review table, the design failures and the plots |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| tests/ | unit tests of the measurements, and the planted faults (Cfb on the wrong node in the schematic and layout alike, the mirror's substrate ties left out of the layout) |
+| doc/ | the design review table, the design failures, the crossings record and the plots |
