@@ -54,8 +54,7 @@ drawn yet and stay schematic there.
 
 The extracted figures below come from `signoff run signoff/sarsen_rail.toml` as `.ci/run` makes
 it, at the four corners tt, slow (ss, 1.62 V, 105 C), fast (ff, 1.98 V, -40 C) and slow_cold
-(ss, 1.62 V, -40 C). The undershoot comes from `signoff sim signoff/sarsen_rail.toml loadstep`
-at all corners, run after its bench was mended (doc/failures.md). The schematic figures come
+(ss, 1.62 V, -40 C), on a clean clone of commit 3c7d1a8. The schematic figures come
 from `signoff sim signoff/sarsen_rail.toml loadstep loop psrr accuracy wakeup iq --schematic`.
 The worst value over the corners is given with the place that gave it, and the typical one
 beside it.

@@ -191,3 +191,10 @@ from 1.18 V to about 1.036 V and stopped when the upper comparator released ov_o
 was asserted 206 us after en with the output 3.5% high, and the 22.5 uA of load, minimum load and
 string brought it within 2.5% only after about 860 us. The sequencer should hold the discharge
 longer (a time after ov_ok rises, or a tighter tap); this is listed in signoff/pending.
+
+## Load-step bench: first step with the extracted core
+
+With the core's extraction in place of its schematic, the load-step run at slow, 1.0 V and ESR 0
+stopped at 25 ps with "timestep too small" in the ESL's branch, while the schematic ran. The
+branch failed the default 1 pA current tolerance, as the wake-up bench's pA branches had. Fix:
+the bench sets abstol to 0.1 nA; the run then gave 5.91 mV, and every corner met the row.
