@@ -42,7 +42,7 @@ signoff: rtl layout
 test: deps rtl layout check-generated unit signoff
 
 # whole macro waking up at the typical corner, with its plot
-sim: deps rtl
+sim: deps rtl layout
 	signoff sim signoff/sarsen_rail.toml wakeup --corner tt --at vset=1.2
 	$(PYTHON) scripts/plot_wakeup.py build/signoff/sarsen_rail.sim.wakeup/spec/wakeup/tt_vset_1.2/wakeup.dat doc/wakeup_tt.png
 
@@ -50,18 +50,18 @@ sim: deps rtl
 review: review-vin-late review-sink review-reenable
 
 # vin arrives 300 us after en, with vcore up
-review-vin-late: rtl
+review-vin-late: rtl layout
 	signoff sim signoff/sarsen_rail.toml wakeup --corner tt --at vset=1.2 --at tvin=300u --at tstop=500u --out build/review/vin_late
 
 # a 10 mA load through wake-up, at fast, slow_cold, and 1.98 V at 105 C
-review-sink: rtl
+review-sink: rtl layout
 	signoff sim signoff/sarsen_rail.toml wakeup --corner fast,slow_cold --at vset=1.2 --at rload=120 --out build/review/sink
 	signoff sim signoff/sarsen_rail.toml wakeup --corner tt --at vset=1.2 --at rload=120 --at vdd=1.98 --at temp=105 --out build/review/sink_hot
 
 # woken to 1.2 V, en low for 20 us, then en high with vsel at 1.0 V, at 10 mA and 10 uA (100 ohm
 # and 100 kohm at 1.0 V); the light load runs longer, since only the load brings the output down
 # the last few percent
-review-reenable: rtl
+review-reenable: rtl layout
 	signoff sim tb/review.toml reenable --corner tt --at rload=100 --out build/review/reenable
 	signoff sim tb/review.toml reenable --corner tt --at rload=100k --at tstop=1.2m --out build/review/reenable_light
 
@@ -72,8 +72,7 @@ crossing_slow_cold_1v98 := signoff/sarsen_rail.toml --corner slow_cold --at vdd=
 crossing_fast_hot_1v62 := signoff/sarsen_rail.toml --corner fast --at vdd=1.62 --at temp=105
 crossing_fast_rc_wcs := tb/review.toml --corner fast_rc_wcs
 crossing_slow_rc_bcs := tb/review.toml --corner slow_rc_bcs
-CROSSING_BENCHES := bias shifters pgood softcap loop accuracy loadstep psrr noload sequencing wakeup
-CROSSING_BENCHES += error_amp
+CROSSING_BENCHES := bias shifters pgood softcap loop accuracy loadstep psrr noload sequencing wakeup error_amp
 
 # signoff refuses a vcore setting on a deck that has no vcore rail (the core benches)
 crossing_vcore_slow_cold_1v98 := --at vcore=1.32
@@ -86,7 +85,7 @@ crossing_options_softcap := --samples 0
 crossing_options_accuracy := --samples 0
 crossing_options_wakeup := --at vset=1.2
 
-crossings: rtl
+crossings: rtl layout
 	@status=0; \
 	$(foreach crossing,$(CROSSINGS),mkdir -p build/crossings/$(crossing); \
 	$(foreach bench,$(CROSSING_BENCHES),echo "== $(crossing) $(bench)"; \

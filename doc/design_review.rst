@@ -120,8 +120,9 @@ targets run on the schematic.
      - checked, no change
      - Once the core is drawn, its layout key in signoff/sarsen_rail.toml makes every row there
        simulate the extracted core.
-     - ldo_core carries its layout key in signoff/sarsen_rail.toml, so every row there simulates
-       the capacitance extraction of the drawing, and signoff/ldo_core.toml adds drc, lvs and
+     - ldo_core carries its layout key in signoff/sarsen_rail.toml, so every bench there that
+       instantiates the core (all of the specification's rows) simulates the capacitance
+       extraction of the drawing, and signoff/ldo_core.toml adds drc, lvs and
        the phase_margin row on the core alone. Figures in the README's results table.
    * - 11
      - The NMOS tap switches keep about 0.18 V of overdrive at slow_cold, which adds their

@@ -214,8 +214,10 @@ def test_accuracy_fails_on_missing_point_garble_or_transient_op(tmp_path):
         measure.run_accuracy(accuracy_log(tmp_path, ["Note: Transient op started"] + lines))
 
 
-def loop_folder(tmp_path, log_lines):
-    for name, pole2 in (("10u", 3e5), ("10m", 1e7)):
+def loop_folder(tmp_path, log_lines, poles=(("10u", 3e5), ("10m", 1e7))):
+    for path in tmp_path.glob("loop_*.dat"):
+        path.unlink()
+    for name, pole2 in poles:
         frequency, real, imag = two_pole(1000, 100, pole2)
         rows = [f"{f} {r} {f} {i}" for f, r, i in zip(frequency, real, imag)]
         (tmp_path / f"loop_{name}.dat").write_text("\n".join(rows) + "\n")
@@ -229,5 +231,9 @@ def test_loop_prints_worst_margin_and_refuses_transient_op(tmp_path, capsys):
     expected, _ = exact_margin(1000, 100, 3e5)
     worst = float(printed.split("pm_deg = ")[1].split()[0])
     assert worst == pytest.approx(expected, abs=0.5)
+    # the worse loop in the other file, so the pick does not follow the file order
+    measure.run_loop(loop_folder(tmp_path, ["No. of Data Rows : 281"], (("10u", 1e7), ("10m", 3e5))))
+    printed = capsys.readouterr().out
+    assert float(printed.split("pm_deg = ")[1].split()[0]) == pytest.approx(expected, abs=0.5)
     with pytest.raises(measure.MeasureError):
         measure.run_loop(loop_folder(tmp_path, ["Note: Transient op started", "No. of Data Rows : 281"]))

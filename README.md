@@ -46,9 +46,12 @@ diode is one finger of the pass device's shape.
 
 `signoff run signoff/ldo_core.toml` finds no DRC error in the kit's deck (the maximal deck of
 extra rules included), matches LVS with 307 devices, and holds phase_margin on the extracted core
-at every corner. Every row of signoff/sarsen_rail.toml simulates the same extraction
-(capacitance only, 892 fF of wiring) in place of the core's schematic; the other blocks are not
-drawn yet and stay schematic there.
+at every corner. Every bench of signoff/sarsen_rail.toml that instantiates ldo_core, which holds
+all of the specification's rows, simulates the same extraction (capacitance only, 892 fF of
+wiring) in place of the core's schematic. The other blocks are not drawn yet and stay schematic.
+Three block benches of our own include blocks inside the core by their own files and so stay
+schematic too: error_amp (the amplifier), softcap (the gate driver) and pgood (the string with
+the comparators).
 
 ## Results
 

@@ -4,7 +4,9 @@ The four CI corners pair each device process with the supply and temperature tha
 tt, slow (ss, 1.62 V, 105 C, rppd and MIM wcs), fast (ff, 1.98 V, -40 C, bcs) and slow_cold
 (ss, 1.62 V, -40 C, wcs). The specification's ranges also allow the pairings that no CI corner
 holds, so each block's shortest bench was run once at four such crossings before the corners were
-taken as closed. Every figure below is from the schematic, in `make crossings`.
+taken as closed. Every figure below is from the schematic, in `make crossings`, run before the
+core carried its layout key. The same target now simulates the extracted core wherever a bench
+instantiates ldo_core.
 
 | Crossing | Devices | vin | Temperature | vcore | rppd and MIM | How it is reached |
 |---|---|---|---|---|---|---|
