@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl string layout check-generated unit signoff test sim review review-vin-late review-sink review-reenable crossings clean
+.PHONY: all deps rtl string layout check-generated unit signoff test sim model logic flow datasheet review review-vin-late review-sink review-reenable crossings clean
 
 all: rtl string
 
@@ -45,6 +45,24 @@ test: deps rtl layout check-generated unit signoff
 sim: deps rtl layout
 	signoff sim signoff/sarsen_rail.toml wakeup --corner tt --at vset=1.2
 	$(PYTHON) scripts/plot_wakeup.py build/signoff/sarsen_rail.sim.wakeup/spec/wakeup/tt_vset_1.2/wakeup.dat doc/wakeup_tt.png
+
+# real-number model against the transistors at tt, as CI runs it
+model: deps rtl layout
+	signoff sim signoff/sarsen_rail.toml model --corner tt --out build/model
+
+# the sequencer's bench around the model and its reset test, and its place and route
+logic:
+	bash scripts/logic_bench.sh
+
+flow:
+	bash flow/run.sh
+
+# datasheet curves from the model bench at tt and the model's wake-up with the sequencer
+datasheet: model
+	mkdir -p build/datasheet
+	iverilog -g2012 -Wall -o build/datasheet/wakeup.vvp tb/model/model_wakeup_tb.sv model/sarsen_rail_model.sv rtl/sarsen_rail_seq.sv
+	cd build/datasheet && for setting in 0 1 2; do vvp -n wakeup.vvp +setting=$$setting || exit 1; done
+	$(PYTHON) scripts/plot_datasheet.py build/model/spec/model/tt build/datasheet --out doc
 
 # design review runs too long for CI, at 1.2 V; each prints its figures and keeps its runs in build/review
 review: review-vin-late review-sink review-reenable

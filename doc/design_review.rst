@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed before any circuit was designed, by reading the specification and
 the plan and working concrete cases through them by hand. Eleven faults came out of it, and a
 second reading of the plan added one more (12). The plan for the drawn core was read once more
-before it was drawn (13, 14 and 17). The plan was fixed for each, and the table
+before it was drawn and the model begun (13 to 18). The plan was fixed for each, and the table
 keeps what was found, how serious it was, what the design does about it and which test or run
 covers it now. Figures are at the typical corner unless another is named, from the runs given
 in the last column. Rows of ``signoff run signoff/sarsen_rail.toml`` simulate the drawn core's
@@ -95,10 +95,12 @@ targets run on the schematic.
        low, two-flip-flop synchronisers on every status line, and about 5 mV of hysteresis in the
        comparators.
      - ``make review-reenable`` (tt, woken to 1.2 V, en low, then en high at 1.0 V). With 10 mA
-       the output was within 2% of 1.0 V with pgood high 103.5 us after the second en. With
-       10 uA the discharge stopped when ov_ok rose near +4%, pgood was asserted with the output
-       3.5% high, and the output took 863 us to come within 2% (listed in signoff/pending). The
-       hysteresis is held by the pgood_uv_hysteresis and pgood_ov_hysteresis rows (case 12).
+       the output was within 2% of 1.0 V with pgood high 104.5 us after the second en. With
+       10 uA the discharge first stopped when ov_ok rose near +4%, so pgood was asserted with the
+       output 3.5% high. The sequencer now holds the discharge 32 cycles after ov_ok rises
+       (about 1.3 mA at 1 V), and pgood rose 236.5 us after en with the output 0.14% high. The
+       sequencer's bench repeats the case on the model (reenable_lower: pgood with 1.0031 V).
+       The hysteresis is held by the pgood_uv_hysteresis and pgood_ov_hysteresis rows (case 12).
    * - 8
      - The bias start-up branch injected whenever the mirror carried no current, which is all of
        OFF.
@@ -165,6 +167,35 @@ targets run on the schematic.
        entry rebuilds the core with ``make layout``.
      - Fault cfb_on_output_node in both configurations. In ``signoff run signoff/ldo_core.toml``
        it drove the extracted phase margin to -4.7 degrees (slow_cold, 1.1 V).
+   * - 15
+     - A fixed-step real-number model with the ESL in series with the capacitor is stiff: against
+       the pass device's output resistance its time constant is about 1 ps at 10 mA, so an
+       explicit step would need hours in Icarus for one load step.
+     - serious
+     - The model (model/sarsen_rail_model.sv) integrates the output node implicitly, with the
+       ESR inside the same solve, and leaves the ESL out (1 nH at 10 mA per us is 10 uV). Every
+       inner node is integrated implicitly on its own conductance, so the step is 2 ns.
+     - Model bench (``make model``, the bench model of signoff/sarsen_rail.toml at tt): the model's
+       load step and its loop-gain sweep take about 40 s of Icarus between them, against about
+       3 minutes for the block runs and the transistor load step. The sequencer's bench runs
+       milliseconds of the model (case 18).
+   * - 16
+     - The undershoot is mostly static regulation (5.4 mV at tt, no ringing), set by the driver's
+       current moving about 15 times through its degeneration. A small-signal driver gain taken at
+       1 mA is 45% high and at 10 mA 24% low, so a linear model misses the 15% row, and a model
+       with a crossover 2 times wrong could still pass it.
+     - serious
+     - The model takes the driver's large-signal transfer and the amplifier's static input from
+       a closed-loop DC sweep of the extracted core at twelve loads (10 uA to 15 mA), and own rows
+       compare its dynamic drop and its crossover with the transistors'.
+     - Rows model_undershoot, model_dynamic_drop and model_crossover, model bench at tt (``signoff
+       sim signoff/sarsen_rail.toml model --corner tt``, extracted core). Undershoot 5.341 mV
+       against 5.374 mV (0.61%), neither output dips below its settled 10 mA level, crossover
+       533.5 kHz against 571.9 kHz (6.7%), phase margin 67.8 against 69.4 degrees. With the
+       planted tail fault (tail_one_unit, run by hand on a patched copy) the model's I_TAIL fell
+       from 8.0 to 1.07 uA and GM_PAIR from 45 to 9.8 uS, and it still followed the transistors:
+       a 2.3 mV dip against 2.8 mV, a crossover of 411.5 against 408.4 kHz and 29 against 23
+       degrees of margin, while phase_margin failed.
    * - 17
      - A shorted string unit, offered as the layout fault, moves the resistance by under 1%,
        which lvs tolerates, and the output by about 0.5%, which the accuracy row absorbs.
@@ -174,3 +205,15 @@ targets run on the schematic.
      - Fault mirror_ties_left_out in signoff/ldo_core.toml, a patch to the layout script alone.
        In ``signoff run signoff/ldo_core.toml`` drc refused it under the latch-up rule LU.b on
        ten mirror units, while lvs still matched.
+   * - 18
+     - A pgood fault without the debounce passes a logic bench whose cases never drop the window
+       in ON, since the SETTLE exit already waits 4 cycles. The sequencer as first written also
+       held pgood through a window lost for fewer than 4 cycles.
+     - moderate
+     - pgood falls as soon as the synchronised window is lost and rises again only after 4 good
+       cycles. The sequencer's bench drops uv_ok and, separately, ov_ok for exactly two cycles in
+       ON.
+     - Row logic_bench (``bash scripts/logic_bench.sh``, bench logic): in cases window_lost_uv
+       and window_lost_ov pgood fell 3 clock edges after the loss and rose 6 edges after the
+       window returned. The planted fault logic_pgood_no_debounce raised it after 3 edges and
+       failed both cases.

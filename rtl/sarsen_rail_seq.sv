@@ -3,8 +3,10 @@
 // Wake-up sequencer of the sarsen-rail regulator, clocked at 1 MHz on the core rail.
 // On en it starts the bias, waits for bias_ok, then walks the feedback tap up from 0.5 V
 // to the setting that vsel chose, one step at a time and only while the soft-mode current
-// cap is not holding. Soft mode ends once the window comparators agree, and pgood then
-// follows the window with a 4-cycle debounce. en falling or a loss of bias returns it to OFF.
+// cap is not holding. A re-enable onto a charged output discharges it in SETTLE until well
+// after the upper comparator clears. Soft mode ends once the window comparators agree, and pgood
+// then follows the window: it falls as soon as the synchronised window is lost and rises only
+// after 4 good cycles. en falling or a loss of bias returns the sequencer to OFF.
 
 module sarsen_rail_seq (
     input  logic       clk,
@@ -38,11 +40,17 @@ module sarsen_rail_seq (
   localparam int TAP_CYCLES = 8;
   localparam int WINDOW_CYCLES = 4;
 
+  // ov_ok clears near +4%. The discharge takes about 1.3 mA at 1 V, so 32 more cycles bring the
+  // output down about 40 mV to the setting, where the loop holds it, and pgood never rises on an
+  // output still 3.5% high.
+  localparam int DISCHARGE_HOLD_CYCLES = 32;
+
   state_t     state, state_next;
   logic [2:0] tap_index, tap_index_next;
   logic [2:0] setting, setting_next;
   logic [5:0] dwell, dwell_next;
   logic       pgood_held;
+  logic [5:0] discharge_left;
 
   // Input synchronisers
   logic [4:0] sync_meta, sync_out;
@@ -64,7 +72,7 @@ module sarsen_rail_seq (
   // Each holds how many cycles in a row its line has had its level before this one.
   logic [3:0] bias_high_run;
   logic       bias_low_last, ilim_low_last;
-  logic [1:0] good_run, bad_run;
+  logic [1:0] good_run;
   logic       window_good;
 
   assign window_good = uv_ok_sync && ov_ok_sync;
@@ -75,23 +83,20 @@ module sarsen_rail_seq (
       bias_low_last <= 1'b0;
       ilim_low_last <= 1'b0;
       good_run      <= '0;
-      bad_run       <= '0;
     end else begin
       bias_high_run <= !bias_ok_sync ? '0 : (&bias_high_run ? bias_high_run : bias_high_run + 1'b1);
       bias_low_last <= !bias_ok_sync;
       ilim_low_last <= !ilim_sync;
       good_run      <= !window_good ? '0 : (&good_run ? good_run : good_run + 1'b1);
-      bad_run       <= window_good ? '0 : (&bad_run ? bad_run : bad_run + 1'b1);
     end
   end
 
-  logic bias_ready, bias_lost, ilim_clear, window_settled, window_lost;
+  logic bias_ready, bias_lost, ilim_clear, window_settled;
 
   assign bias_ready     = bias_ok_sync && int'(bias_high_run) >= BIAS_CYCLES - 1;
   assign bias_lost      = !bias_ok_sync && bias_low_last;
   assign ilim_clear     = !ilim_sync && ilim_low_last;
   assign window_settled = window_good && int'(good_run) >= WINDOW_CYCLES - 1;
-  assign window_lost    = !window_good && int'(bad_run) >= WINDOW_CYCLES - 1;
 
   // Next state
   always_comb begin
@@ -122,7 +127,7 @@ module sarsen_rail_seq (
       end
 
       SETTLE: begin
-        if (ilim_clear && window_settled) state_next = ON;
+        if (ilim_clear && window_settled && discharge_left == '0) state_next = ON;
       end
 
       ON: ;
@@ -154,6 +159,14 @@ module sarsen_rail_seq (
     end
   end
 
+  // Discharge hold in SETTLE
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) discharge_left <= '0;
+    else if (state_next != SETTLE) discharge_left <= '0;
+    else if (!ov_ok_sync) discharge_left <= 6'(DISCHARGE_HOLD_CYCLES);
+    else if (discharge_left != '0) discharge_left <= discharge_left - 1'b1;
+  end
+
   // Registered outputs
   // dis rises one cycle after pass_en falls on the way into OFF, so the two never overlap there.
   always_ff @(posedge clk or negedge rst_n) begin
@@ -171,10 +184,11 @@ module sarsen_rail_seq (
       cmp_en     <= state_next != OFF;
       pass_en    <= state_next == RAMP || state_next == SETTLE || state_next == ON;
       soft_mode  <= state_next != ON;
-      dis        <= (state_next == OFF && state == OFF) || (state_next == SETTLE && !ov_ok_sync);
+      dis        <= (state_next == OFF && state == OFF) ||
+                    (state_next == SETTLE && (!ov_ok_sync || discharge_left != '0));
       tap        <= state_next == OFF ? '0 : 8'b1 << tap_index_next;
       pgsel      <= state_next == OFF ? '0 : 3'b1 << (setting_next - 3'd5);
-      pgood_held <= state_next == ON && (pgood_held ? !window_lost : window_settled);
+      pgood_held <= state_next == ON && window_settled;
     end
   end
 

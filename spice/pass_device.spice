@@ -10,8 +10,9 @@ XMU gate pass_en_h vin vin sg13_hv_pmos w=2u l=0.45u ng=1
 * output discharge
 XMDS vout dis_h dsrc vss sg13_hv_nmos w=20u l=0.45u ng=2
 XRDS dsrc vss vss rppd w=4u l=4.4u b=0
-* about 300 ohm in rppd sets 3 to 4 mA at 1.2 V and keeps the switch's share small; the
-* resistor sits at the foot so that its node rests at vss while the switch is off
+* about 300 ohm in rppd; the whole path measures about 910 ohm, 1.3 mA at 1.2 V (model bench,
+* tt), so the switch with 1.4 V of gate drive takes two thirds; the resistor sits at the foot so
+* that its node rests at vss while the switch is off
 
 * minimum load, ten bias units
 XMBL vout nbias vss vss sg13_hv_nmos w=20u l=2u ng=10

@@ -35,9 +35,9 @@ Rp0 t5s pgsel_h0 1k
 Rp1 t6s pgsel_h1 1k
 Rp2 t7s pgsel_h2 1k
 
-* output held by a source, so the loop is open; its DC level sets the pass current
-Vhold vsrc 0 dc {vset} ac 0
-Rhold vsrc vout 0.1
+* Output held by a source, so the loop is open; its DC level sets the pass current. A series
+* resistor of even 0.1 ohm lets the pass current move vout, which closes the loop in part.
+Vhold vout 0 dc {vset} ac 0
 
 * bias with the wire loads of its lines
 XB vin 0 en_h pbias nbias bias_ok_h bias

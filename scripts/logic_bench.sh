@@ -1,0 +1,78 @@
+#!/usr/bin/env bash
+# Runs the sequencer's testbench and reset test in Icarus and prints their figures.
+set -euo pipefail
+
+root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
+cd "$root"
+work="${SIGNOFF_DIR:-$root/build/logic/run}"
+mkdir -p "$work"
+
+fail() {
+    echo "logic_bench.sh: $*" >&2
+    exit 1
+}
+
+command -v iverilog >/dev/null 2>&1 || fail "iverilog not found on PATH; install Icarus Verilog"
+command -v vvp >/dev/null 2>&1 || fail "vvp not found on PATH; install Icarus Verilog"
+
+bench_sources=(tb/logic/sarsen_rail_seq_tb.sv rtl/sarsen_rail_seq.sv model/sarsen_rail_model.sv)
+reset_sources=(tb/logic/sarsen_rail_seq_reset_tb.sv rtl/sarsen_rail_seq.sv)
+for source in "${bench_sources[@]}" "${reset_sources[@]}"; do
+    [[ -f "$source" ]] || fail "$source is missing"
+done
+
+# Any compiler message fails the build, so that a warning is read and mended, never passed over.
+compile() {
+    local name="$1"
+    shift
+    if ! iverilog -g2012 -Wall -o "$work/$name.vvp" "$@" >"$work/$name.compile.log" 2>&1; then
+        cat "$work/$name.compile.log" >&2
+        fail "$name does not compile"
+    fi
+    if [[ -s "$work/$name.compile.log" ]]; then
+        cat "$work/$name.compile.log" >&2
+        fail "$name compiles with warnings"
+    fi
+}
+
+# The whole log goes to standard error. Only case lines and their detail lines are relayed to
+# standard output, and none of them may look like a figure.
+run() {
+    local name="$1"
+    local status=0
+    vvp -n "$work/$name.vvp" >"$work/$name.log" 2>&1 || status=$?
+    cat "$work/$name.log" >&2
+    [[ $status -eq 0 ]] || fail "$name exited with status $status"
+    if grep -E '^\s*[A-Za-z_][A-Za-z0-9_.]*\s*=' "$work/$name.log" | grep -v -E '^(failures|cases|reset_unknown) = [0-9]+$' >&2; then
+        fail "$name printed a line that reads as a figure"
+    fi
+}
+
+figure() {
+    local name="$1" log="$2"
+    local lines
+    lines="$(grep -c -E "^$name = [0-9]+$" "$log" || true)"
+    [[ "$lines" == 1 ]] || fail "$log holds $lines lines of $name"
+    sed -n -E "s/^$name = ([0-9]+)$/\1/p" "$log"
+}
+
+compile bench "${bench_sources[@]}"
+compile reset "${reset_sources[@]}"
+
+run bench
+failures="$(figure failures "$work/bench.log")"
+cases="$(figure cases "$work/bench.log")"
+listed="$(grep -c -E '^case [A-Za-z0-9_]+ (PASS|FAIL) ' "$work/bench.log" || true)"
+failed="$(grep -c -E '^case [A-Za-z0-9_]+ FAIL ' "$work/bench.log" || true)"
+[[ "$listed" == "$cases" ]] || fail "the bench lists $listed cases but counts $cases"
+[[ "$failed" == "$failures" ]] || fail "the bench lists $failed failing cases but counts $failures"
+[[ "$cases" -gt 0 ]] || fail "the bench ran no case"
+
+run reset
+reset_unknown="$(figure reset_unknown "$work/reset.log")"
+
+grep -E '^(case |  )' "$work/bench.log" || true
+grep -E '^  ' "$work/reset.log" || true
+echo "failures = $failures"
+echo "cases = $cases"
+echo "reset_unknown = $reset_unknown"

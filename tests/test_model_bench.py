@@ -1,0 +1,248 @@
+"""Known-answer tests of the model bench's parameter extraction and comparison."""
+import cmath
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import model_bench  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+# Reading logs
+
+def test_figures_reads_names_and_fails_on_garbage():
+    assert model_bench.figures("a = 1.5\nNo. of Data Rows : 1\nuv_rise             =  5.02e-01\n") == {
+        "a": 1.5, "uv_rise": 0.502}
+    with pytest.raises(MeasureError):
+        model_bench.figures("soft_cap = nan\n")
+    with pytest.raises(MeasureError):
+        model_bench.figures("soft_cap = 0.02x\n")
+
+
+def test_need_fails_on_a_missing_figure():
+    assert model_bench.need({"a": 1.0, "b": 2.0}, "b", "a") == [2.0, 1.0]
+    with pytest.raises(MeasureError):
+        model_bench.need({"a": 1.0}, "a", "flag_threshold")
+
+
+def test_rows_counts_columns():
+    assert model_bench.rows("row 1 2\nrowing 3\nrow 4 5e-3\n", "row", 2) == [[1, 2], [4, 5e-3]]
+    with pytest.raises(MeasureError):
+        model_bench.rows("row 1 2 3\n", "row", 2)
+    with pytest.raises(MeasureError):
+        model_bench.rows("row 1 two\n", "row", 2)
+
+
+# The core's netlist
+
+def test_probed_core_adds_the_inner_nets_as_ports():
+    text = case("model_core.spice")
+    probed = model_bench.probed_core(text)
+    first = probed.splitlines()[0].split()
+    assert first[:2] == [".subckt", "ldo_core_probed"]
+    assert first[-3:] == ["out", "mir", "fb"]
+    assert "vout" in first and "pgsel_h2" in first
+    assert probed.rstrip().endswith(".ends ldo_core_probed")
+    assert "X4 out mir vss vss sg13_hv_nmos" in probed
+
+
+def test_probed_core_fails_without_a_net_or_a_core():
+    text = case("model_core.spice")
+    with pytest.raises(MeasureError):
+        model_bench.probed_core(text.replace(" fb ", " fbx "))
+    with pytest.raises(MeasureError):
+        model_bench.probed_core(text.replace("ldo_core", "other_core"))
+
+
+def test_cfb_lines_moves_both_halves_and_fails_without_one():
+    lines = model_bench.cfb_lines(case("model_core.spice")).splitlines()
+    assert lines == ["X249_copy cfb_top cfb_bottom cap_cmim l=57.7u w=57.7u",
+                     "X360_copy cfb_top cfb_bottom cap_cmim l=57.7u w=57.7u"]
+    with pytest.raises(MeasureError):
+        model_bench.cfb_lines(case("model_core.spice").replace("mir vout cap_cmim", "vout mir cap_cmim"))
+
+
+# Parameters
+
+def test_operating_parameters_reads_the_table():
+    result = model_bench.operating_parameters(case("model_operating.log"))
+    assert len(result["table"]) == len(model_bench.TABLE_LOADS)
+    assert result["table"][9][1] == pytest.approx(0.010003)
+    assert result["soft_cap"] == pytest.approx(0.022465)
+    assert result["flag_threshold"] == pytest.approx(0.0195028)
+
+
+def test_operating_parameters_fails_on_a_missing_figure_or_row():
+    text = case("model_operating.log")
+    with pytest.raises(MeasureError):
+        model_bench.operating_parameters(text.replace("soft_cap = 0.022465\n", ""))
+    with pytest.raises(MeasureError):
+        model_bench.operating_parameters(text.replace("row 5e-3", "row 6e-3"))
+    dropped = "\n".join(line for line in text.splitlines() if not line.startswith("row 2e-3"))
+    with pytest.raises(MeasureError):
+        model_bench.operating_parameters(dropped)
+
+
+def test_small_signal_parameters_known_answer():
+    points, tail = model_bench.small_signal_parameters(case("model_small_signal.log"))
+    at_10ma = points[-1]
+    # gain 200 on 4 Mohm is 50 uS; 1/(2 pi 500 kHz 4 Mohm) is 79.6 fF
+    assert at_10ma["gm_pair"] == pytest.approx(50e-6)
+    assert at_10ma["c_out"] == pytest.approx(1 / (2 * math.pi * 500e3 * 4e6))
+    # mir: 16 kohm, 800 kHz
+    assert at_10ma["gm_mirror"] == pytest.approx(62.5e-6)
+    assert at_10ma["c_mirror_total"] == pytest.approx(1 / (2 * math.pi * 8e5 * 16e3))
+    assert tail == pytest.approx(8e-6)
+
+
+def test_small_signal_parameters_fails_on_bad_points():
+    text = case("model_small_signal.log")
+    with pytest.raises(MeasureError):
+        model_bench.small_signal_parameters(text.replace("out_current_low = 8e-06", "out_current_low = -8e-06"))
+    with pytest.raises(MeasureError):
+        model_bench.small_signal_parameters(text.replace("point 1e-3 ", "point 2e-3 "))
+    with pytest.raises(MeasureError):
+        model_bench.small_signal_parameters(text.replace("tail_current = -8e-06\n", ""))
+
+
+def square_law_sweep(vin, vset, saturation, current, lam, step=5e-3):
+    sweep = []
+    vout = vset
+    while vout < vin - 0.01:
+        headroom = vin - vout
+        ratio = min(1.0, headroom / saturation)
+        share = ratio * (2 - ratio)
+        sweep.append([vout, current * (1 + lam * (vset - vout)) * share])
+        vout += step
+    return sweep
+
+
+def test_pass_parameters_known_answer():
+    lam, saturation = model_bench.pass_parameters(square_law_sweep(1.8, 1.2, 0.3, 10e-3, 0.08), 1.2, 1.8)
+    assert lam == pytest.approx(0.08, rel=0.02)
+    assert saturation == pytest.approx(0.3, rel=0.05)
+    lam, saturation = model_bench.pass_parameters(square_law_sweep(1.8, 1.2, 0.15, 10e-3, 0.08), 1.2, 1.8)
+    assert saturation == pytest.approx(0.15, rel=0.05)
+
+
+def test_pass_parameters_fails_on_a_bad_sweep():
+    with pytest.raises(MeasureError):
+        model_bench.pass_parameters([[1.2, -1e-3], [1.25, -1e-3]], 1.2, 1.8)
+    with pytest.raises(MeasureError):
+        model_bench.pass_parameters(square_law_sweep(1.8, 1.2, 0.3, 10e-3, 0.08)[:3], 1.2, 1.8)
+    flat = [[1.2 + 0.005 * k, 10e-3] for k in range(100)]
+    with pytest.raises(MeasureError):
+        model_bench.pass_parameters(flat, 1.2, 1.8)
+
+
+def test_log_interpolate_in_either_order():
+    points = [(1e-4, 0.4e6), (1e-3, 1.5e6), (1e-2, 6e6)]
+    expected = 1.5e6 * (6e6 / 1.5e6) ** 0.5
+    assert model_bench.log_interpolate(points, math.sqrt(1e-5)) == pytest.approx(expected)
+    assert model_bench.log_interpolate(points[::-1], math.sqrt(1e-5)) == pytest.approx(expected)
+    assert model_bench.log_interpolate(points, 1e-2) == pytest.approx(6e6)
+    with pytest.raises(MeasureError):
+        model_bench.log_interpolate(points[:1], 1e-3)
+
+
+# Comparison
+
+def step_record(static_drop, dip, dip_time=33e-6):
+    time = [k * 20e-9 for k in range(6500)]
+    volts = []
+    for t in time:
+        v = 1.2
+        if t >= 30e-6:
+            v -= static_drop * min(1.0, (t - 30e-6) / 1e-6)
+        if t >= 31e-6:
+            v -= dip * math.exp(-((t - dip_time) / 1e-6) ** 2)
+        volts.append(v)
+    return time, volts
+
+
+def test_step_figures_known_answer():
+    undershoot, drop = model_bench.step_figures(*step_record(5e-3, 2e-3))
+    assert undershoot == pytest.approx(7e-3, abs=1e-5)
+    assert drop == pytest.approx(2e-3, abs=1e-5)
+    undershoot, drop = model_bench.step_figures(*step_record(5e-3, -2e-3))
+    assert undershoot == pytest.approx(5e-3, abs=1e-5)
+    assert drop == pytest.approx(0, abs=1e-5)
+
+
+def test_error_pct_is_taken_against_the_transistors():
+    assert model_bench.error_pct(4.0, 5.0) == pytest.approx(20)
+    assert model_bench.error_pct(5.0, 4.0) == pytest.approx(25)
+    with pytest.raises(MeasureError):
+        model_bench.error_pct(1.0, 0.0)
+
+
+def test_drop_error_pct_against_the_undershoot():
+    assert model_bench.drop_error_pct(1e-3, 0.5e-3, 5e-3) == pytest.approx(10)
+    assert model_bench.drop_error_pct(0.5e-3, 1e-3, 5e-3) == pytest.approx(10)
+    assert model_bench.drop_error_pct(0.0, 0.0, 5e-3) == 0
+    with pytest.raises(MeasureError):
+        model_bench.drop_error_pct(1e-3, 0.0, 0.0)
+
+
+def test_loop_points_give_the_crossover():
+    # one pole at the output: T = 2 pi 500 kHz / (j 2 pi f), so the crossover is 500 kHz
+    lines = []
+    for k in range(16):
+        f = 50e3 * 10 ** (2 * k / 15)
+        value = 500e3 / (1j * f) * cmath.exp(-1j * f / 5e6)
+        lines.append(f"loop {f:.6e} {value.real:.6e} {value.imag:.6e}")
+    frequency, real, imag = model_bench.loop_points("\n".join(lines) + "\nmodel loop finished\n")
+    margin, crossover = model_bench.phase_margin(frequency, real, imag)
+    assert crossover == pytest.approx(500e3, rel=0.01)
+    assert margin == pytest.approx(90 - math.degrees(0.1), abs=0.5)
+    with pytest.raises(MeasureError):
+        model_bench.loop_points("\n".join(lines[:3]))
+
+
+def block_figures():
+    statics = {"string_current": 3e-6, "min_load": 12e-6, "held_vout": 1.2, "discharge_current": 1.212e-3}
+    statics.update({f"tap_ratio_{k}": 0.5 for k in range(8)})
+    statics.update({f"window_uv_{k}": 0.44 for k in range(3)})
+    statics.update({f"window_ov_{k}": 0.40 for k in range(3)})
+    blocks = {"cfb": 10e-12, "uv_rise": 0.5025, "uv_fall": 0.4975, "ov_rise": 0.5027, "ov_fall": 0.4977,
+              "bias_start": 1.7e-6, "bias_vin_min": 1.08}
+    return statics, blocks
+
+
+def test_model_parameters_known_answer():
+    operating = model_bench.operating_parameters(case("model_operating.log"))
+    small = model_bench.small_signal_parameters(case("model_small_signal.log"))
+    statics, blocks = block_figures()
+    values = {name: value for name, value, _ in
+              model_bench.model_parameters(operating, statics, (0.08, 0.27), small, blocks, 1.2, 1.8, 0.1)}
+    assert float(values["R_STRING"]) == pytest.approx(400e3)
+    assert float(values["R_DISCHARGE"]) == pytest.approx(1000)
+    # mir at 10 mA: 16 kohm at 800 kHz is 12.43 pF, of which Cfb is 10 pF
+    assert float(values["C_FB"]) == pytest.approx(10e-12)
+    assert float(values["C_MIRROR"]) == pytest.approx(1 / (2 * math.pi * 8e5 * 16e3) - 10e-12, rel=1e-4)
+    assert float(values["I_TAIL"]) == pytest.approx(8e-6)
+    assert float(values["AMP_OUT_HEADROOM"]) == pytest.approx(1.8 - 1.32651)
+    assert float(values["COMPARATOR_HYSTERESIS"]) == pytest.approx(5.0e-3)
+    assert float(values["ESR"]) == pytest.approx(0.1)
+    rows = values["OPERATING"].strip('"').split("; ")
+    assert len(rows) == len(model_bench.TABLE_LOADS)
+    assert rows[9].split()[:2] == ["0.010003", "0.911402"]
+
+
+def test_model_parameters_fails_without_a_figure():
+    operating = model_bench.operating_parameters(case("model_operating.log"))
+    small = model_bench.small_signal_parameters(case("model_small_signal.log"))
+    statics, blocks = block_figures()
+    del blocks["cfb"]
+    with pytest.raises(MeasureError):
+        model_bench.model_parameters(operating, statics, (0.08, 0.27), small, blocks, 1.2, 1.8, 0)

@@ -97,12 +97,44 @@ With no load the output settles within 1 ms and stays there: 0.50% above 1.2 V a
 1.04% above at ff devices, 105 C and 1.98 V (rows noload_error and noload_drift). A minimum load
 of 10 uA inside the pass device block holds it there (doc/failures.md).
 
-The real-number model, the sequencer's bench, reset test and flow, and the datasheet are not
-built yet; their rows and parts stand in signoff/pending with every other open item. Each block's
-shortest bench was also run at the crossings of the specification's ranges that no CI corner
-holds, with the results in doc/crossings.md. The wake-up at the typical corner, from `make sim`:
+Each block's shortest bench was also run at the crossings of the specification's ranges that no
+CI corner holds, with the results in doc/crossings.md. Every row still missed, and every case
+of the design review still open, stands in signoff/pending with its reason. The wake-up at the
+typical corner, from `make sim`:
 
 ![wake-up at tt](doc/wakeup_tt.png)
+
+## Model, sequencer and flow
+
+model/sarsen_rail_model.sv is the real-number SystemVerilog model that chip simulations use, and
+doc/datasheet.md describes it with its parameters. The bench model of signoff/sarsen_rail.toml
+(scripts/model_bench.py, decks in tb/model/) simulates the blocks at the corner through the same
+cells as every other bench, the extracted core among them, takes every parameter of the model
+from those runs, and compares the model's load step and loop with the transistors'. In
+`make model` at tt, which is the run CI makes:
+
+| Row | Bound | Transistors | Model | Figure |
+|---|---|---|---|---|
+| model_undershoot | at most 15% | 5.374 mV | 5.341 mV | 0.61% |
+| model_dynamic_drop, dip below the settled 10 mA level | at most 15% of the undershoot | none | none | 0% |
+| model_crossover, 10 mA | at most 20% | 571.9 kHz | 533.5 kHz | 6.7% |
+
+The sequencer's self-checking bench (tb/logic/sarsen_rail_seq_tb.sv, `make logic`) runs it
+around the model through 20 cases, among them a wake-up to each setting, en dropped mid-ramp,
+bias lost in ON, vin arriving late, ilim held high, a re-enable onto a charged output, vsel at
+its unused code, a reset mid-ramp and the window lost for two cycles in ON, with monitors of the
+window, the input current and the output rules running throughout. All 20 pass (row
+logic_bench, 0 failures), and the reset test in Icarus finds no unknown or floating output
+(row logic_reset, 0). `make flow` takes the sequencer through the kit's stock OpenROAD flow on
+sg13g2_stdcell at 1 MHz with the slow and fast Liberty and a 5% derate: no routing violation,
+197.5 ns of setup slack and 0.101 ns of hold slack (rows logic_route, logic_setup_slack,
+logic_hold_slack), and 4.24 uW at the typical Liberty (flow/README.md).
+
+Two planted faults test these parts. tail_one_unit draws and netlists the amplifier's tail at
+one bias unit: the model's I_TAIL falls from 8.0 to 1.07 uA and GM_PAIR from 45 to 9.8 uS (model
+bench run by hand on a patched copy), and phase_margin fails (21 degrees at tt). The model still
+followed the transistors there (a crossover of 411.5 against 408.4 kHz). logic_pgood_no_debounce
+raises pgood without its debounce, and the sequencer's bench fails in its two window-loss cases.
 
 ## Use
 
@@ -111,12 +143,17 @@ holds, with the results in doc/crossings.md. The wake-up at the typical corner, 
 | `make sim` | the whole macro waking up at the typical corner at 1.2 V, and its plot doc/wakeup_tt.png (vout, vin current, pgood) |
 | `make test` | what CI runs: the sequencer built for d_cosim, the core drawn, the generated string netlist checked, the unit tests, and `signoff run` on each configuration in signoff/ |
 | `make layout` | the drawn core, build/gds/ldo_core.gds, and its plot doc/ldo_core_layout.png |
+| `make model` | the model bench at tt: block runs, both load steps and loop sweeps, the model's parameters in build/model/spec/model/tt/model_parameters.txt |
+| `make logic` | the sequencer's bench around the model and its reset test, in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow, with its slack, violations and power |
+| `make datasheet` | `make model`, the model's wake-up with the sequencer, and the datasheet's plots in doc/ |
 | `make review` | the design review runs too long for CI (vin arriving late, a 10 mA load through wake-up, re-enable to a lower setting) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, results kept in build/crossings |
 
 `make sim` and `make test` install the Python packages they use from requirements.txt. Besides
 those, the project needs ngspice, Icarus Verilog, KLayout's Python module in `$PYTHON_EXE`
-(for the layout script) and the IHP SG13G2 kit under PDK_ROOT.
+(for the layout script), Yosys and OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, and
+the IHP SG13G2 kit under PDK_ROOT.
 
 ## Sign-off
 
@@ -143,8 +180,10 @@ drc refuses the core with the mirror's substrate ties left out.
 | spice/ | one hand-written subcircuit a block, and the levels above them; feedback_string.spice is written by scripts/gen_feedback_string.py |
 | layout/ | the layout script of the drawn core and its string cell |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| tb/ | the ngspice benches, and tb/review.toml, the configuration of the runs outside CI (crossings, re-enable) |
-| scripts/ | the bench measurements, the string generator, the sequencer build and the plot |
+| model/ | the real-number model |
+| flow/ | the sequencer's OpenROAD flow configuration, constraints and report script |
+| tb/ | the ngspice benches, tb/model/ (the model bench's decks and the model's own benches), tb/logic/ (the sequencer's bench and reset test), and tb/review.toml, the configuration of the runs outside CI (crossings, re-enable) |
+| scripts/ | the bench measurements, the model bench, the flow's report parser, the sequencer's bench command, the string generator, the sequencer build and the plots |
 | signoff/ | the two configurations, the locked limits and the pending list |
-| tests/ | unit tests of the measurements, and the planted faults (Cfb on the wrong node in the schematic and layout alike, the mirror's substrate ties left out of the layout) |
-| doc/ | the design review table, the design failures, the crossings record and the plots |
+| tests/ | unit tests of the measurements, their inputs in tests/cases/, and the planted faults (Cfb on the wrong node and the amplifier's tail at one unit, each in the schematic and layout alike, the mirror's substrate ties left out of the layout, pgood without its debounce) |
+| doc/ | the datasheet, the design review table, the design failures, the crossings record and the plots |

@@ -189,8 +189,11 @@ the extracted core, and the row is listed in signoff/pending.
 Woken to 1.2 V, then re-enabled at 1.0 V with 10 uA of load, the output discharge took the output
 from 1.18 V to about 1.036 V and stopped when the upper comparator released ov_ok near +4%. pgood
 was asserted 206 us after en with the output 3.5% high, and the 22.5 uA of load, minimum load and
-string brought it within 2.5% only after about 860 us. The sequencer should hold the discharge
-longer (a time after ov_ok rises, or a tighter tap); this is listed in signoff/pending.
+string brought it within 2.5% only after about 860 us. The discharge path takes about 1.3 mA at
+1 V (910 ohm, model bench at tt), not the 3 to 4 mA that the pass device's comment first claimed.
+Fix: the sequencer holds the discharge 32 cycles after ov_ok rises in SETTLE and leaves SETTLE only
+once the hold has run out. A 16-cycle hold left the output 1.5% high when pgood rose; with 32,
+`make review-reenable` gives pgood 236.5 us after en with the output 0.14% high.
 
 ## Load-step bench: first step with the extracted core
 
@@ -198,3 +201,54 @@ With the core's extraction in place of its schematic, the load-step run at slow,
 stopped at 25 ps with "timestep too small" in the ESL's branch, while the schematic ran. The
 branch failed the default 1 pA current tolerance, as the wake-up bench's pA branches had. Fix:
 the bench sets abstol to 0.1 nA; the run then gave 5.91 mV, and every corner met the row.
+
+## Sequencer: pgood held through a short window loss
+
+The first sequencer dropped pgood only after the window had been lost for 4 cycles, so a loss of
+2 or 3 cycles left pgood high while the output was outside the window. Fix: pgood falls as soon
+as the synchronised window is lost and rises only after 4 good cycles. The sequencer's bench
+drops uv_ok and ov_ok for exactly 2 cycles in ON (cases window_lost_uv and window_lost_ov).
+
+## Model bench: ngspice vectors lost between analyses
+
+The first characterisation decks computed figures with `let` after one `op` and printed them
+after the next, or used them in the next `alter`. Each analysis opens a new plot, so the vectors
+were gone ("no such variable") and the soft-mode threshold printed as empty. Fix: every value
+that must outlive its analysis is copied into a `set` variable at once.
+
+## Model bench: mir's capacitance doubled by the held output
+
+The first small-signal deck held vout through 0.1 ohm, as the error amplifier's bench did. At
+10 mA the pass current moved vout by about as much as mir moved, so Cfb carried twice its
+current and mir read 18.6 pF where Cfb is 10 pF, and the model's crossover came out 22% low.
+Fix: the model's deck and the error amplifier's bench hold vout with the source alone. mir then
+reads 11.1 pF at 10 mA and the amplifier's gain 45.7 dB in place of 43.5 dB.
+
+## Model: pass device in its triode region
+
+The pass device's saturation voltage was first taken as the output voltage at the knee of its
+sweep instead of the headroom there, 3.3 V in place of 0.28 V. The model's pass device then sat
+deep in its triode region and the model's undershoot read 188 mV against the transistors'
+5.4 mV. Fix: the headroom at the knee, with the output conductance taken out of the share, and
+a unit test with a square-law sweep of known saturation voltage.
+
+## Model: crossover low with a coarse driver table
+
+With eight loads in the closed-loop table, the driver's slope at 10 mA was the secant from
+3.2 mA, 9% under the local slope, and the model's loop gain stood 10% under the transistors' at
+every frequency below the crossover. Fix: twelve loads, four of them from 5 to 12.5 mA, and the
+out and mir capacitances taken at 10 mA in place of their mean over three loads. The crossover
+error went from 15% to 6.7%.
+
+## Flow: reports and the core's size
+
+The first report script stopped with "REPORT_DIR is not set", since the flow's own variables are
+not set outside it; run.sh now passes it. With CORE_AREA 20 20 120 120 the core snapped to 99.84
+by 94.5 um, under the 100 um that the power ring needs; it was widened to 20 to 125 um.
+
+## Sequencer bench: Icarus traps
+
+Icarus 13 gave `$isunknown({a, b})` as 1 with every bit known, so the bench uses a reduction XOR
+and the reset test checks bit by bit. A conditional operator on strings lost its text, so the bench
+uses if and else. A vin sag that crossed the model's bias threshold exactly on a clock edge counted
+one edge more; the sag now starts just after an edge.

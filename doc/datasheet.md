@@ -1,0 +1,151 @@
+# sarsen-rail datasheet
+
+sarsen-rail is a low-dropout regulator macro on IHP SG13G2 that runs from the 1.8 V I/O rail and
+supplies a power-gated clock-and-data-recovery domain with 1.0, 1.1 or 1.2 V at up to 10 mA. It
+is stable with an off-chip 1 uF ceramic capacitor (0 to 0.1 ohm ESR, 1 nH ESL) from 10 uA to
+10 mA, and a small sequencer on the 1.2 V core rail wakes it up in about 110 us with the inrush
+current capped. The loop is compensated by capacitive feedback from the output to the diode node
+of the error amplifier's mirror.
+
+Each figure below names the run that made it and whether it comes from the extracted core
+(every block outside the core is schematic), the schematic, or the real-number model. The
+transistor figures come from `signoff run signoff/sarsen_rail.toml` in CI at the four corners tt,
+slow (ss, 1.62 V, 105 C), fast (ff, 1.98 V, -40 C) and slow_cold (ss, 1.62 V, -40 C). The model
+figures come from `make model` (the model bench at tt) and `make datasheet`.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vin | supply | 1.62 to 1.98 V | input rail |
+| vss | supply | 0 V | ground |
+| vcore | supply | 1.08 to 1.32 V | core rail of the sequencer and the shifters' logic side |
+| vref | input | 0.5 V | reference, gates only |
+| clk | input | 1 MHz on vcore | sequencer clock |
+| rst_n | input | vcore | asynchronous reset, active low, held low until vcore is up |
+| en | input | vcore | enable, synchronised inside |
+| vsel[1:0] | input | vcore | 00 gives 1.0 V, 01 gives 1.1 V, 10 and 11 give 1.2 V, sampled when en rises |
+| vout | output | 1.0 to 1.2 V | regulated output, 10 uA to 10 mA, 1 uF to vss off chip |
+| pgood | output | vcore | high while the output is within about 5% of its setting |
+
+## Electrical characteristics
+
+Extracted core, worst over the four corners unless a condition is named.
+
+| Parameter | Condition | Typical (tt) | Worst | Limit |
+|---|---|---|---|---|
+| Load-step undershoot | 100 uA to 10 mA, 1 us edges | 5.37 mV | 7.22 mV (slow, 1.2 V) | 50 mV |
+| Phase margin | 10 uA to 10 mA, ESR 0 and 0.1 ohm, every setting | 63.4 deg | 55.4 deg (slow_cold, 1.0 V) | 45 deg |
+| Output accuracy | every setting, 10 uA to 10 mA, 30 mismatch samples | 1.31% | 1.42% (slow) | 2.5% |
+| Output with no load | 1.2 V, 105 C, 1.62 and 1.98 V | | 1.04% (ff, 1.98 V) | 2.5% |
+| Wake-up to within 2% of 1.2 V | 1 mA load, from en | 111.7 us | 121.3 us (slow_cold) | 150 us |
+| Inrush | during wake-up | 27.8 mA | 32.9 mA (fast, 1.0 V) | 50 mA |
+| PSRR | 100 kHz, 10 mA, 1.8 V | 47.8 dB | 44.7 dB (slow_cold, 1.2 V) | 30 dB |
+| Ground current | no load, vin and vcore | 33.0 uA | | 80 uA (tt) |
+| Output noise (.noise estimate) | 10 Hz to 100 kHz, 10 mA, reference excluded | 62.4 uV | 74.9 uV (slow) | 100 uV (stretch) |
+| Power-down current | en low, fast, 105 C, vin and vcore | | 0.36 uA | 2 uA (stretch) |
+| Power-good trips | 10 mismatch samples, every setting | -5.93 to -4.05%, 3.97 to 5.91% | -6.13 to -3.95%, 3.87 to 6.07% | 5% +- 1.5% |
+| Soft-mode current cap | pass current, 30 mismatch samples | 22.0 to 30.5 mA | 37.9 mA (fast) | 50 mA |
+
+The power-down current counts the analog supplies only. The sequencer's own power is the flow's
+estimate, 4.24 uW at 1 MHz with the typical Liberty (1.2 V, 25 C), about 3.5 uA from vcore, and
+3.62 uW at slow and 5.30 uW at fast (`make flow`, OpenSTA's default activity, so an upper
+estimate).
+
+## Start-up
+
+On en the sequencer starts the bias, waits for bias_ok to hold for 16 cycles, then walks the
+feedback tap from 0.5 V up to the setting in 0.1 V steps of at least 8 cycles, each taken only
+while the soft-mode current cap is not holding. The driver's current cap limits the pass current
+to about 22 mA at tt through the whole ramp, so each step charges the 1 uF in a few
+microseconds. Soft mode ends, and pgood rises, once both window comparators have agreed for 4
+cycles. pgood falls as soon as the synchronised window is lost and rises again only after 4 good
+cycles. A re-enable onto an output still above the new window discharges it through the
+output discharge, which is held 32 cycles after the upper comparator clears.
+
+| Wake-up, 1 mA load, tt | Within 2% | pgood | Peak input current |
+|---|---|---|---|
+| 1.0 V, model with the sequencer | 89.3 us | 95.0 us | 24.7 mA |
+| 1.1 V, model with the sequencer | 97.1 us | 103.0 us | 24.5 mA |
+| 1.2 V, model with the sequencer | 105.0 us | 111.0 us | 24.5 mA |
+| 1.2 V, transistors (wakeup bench, extracted core) | 111.7 us | | 27.8 mA |
+
+The model rows come from the sequencer's bench (`make logic`), the transistor row from CI.
+
+![model wake-up](datasheet_wakeup.png)
+
+## Load step and loop
+
+![load step](datasheet_loadstep.png)
+
+![loop gain](datasheet_loop.png)
+
+Both plots come from one model bench run at tt, 1.2 V and ESR 0 (`make datasheet`), which runs
+the transistor decks on the extracted core and the model on parameters taken from the same
+cells in the same run.
+
+| Figure, tt, 1.2 V | Transistors, extracted core | Model | Row |
+|---|---|---|---|
+| Undershoot, 100 uA to 10 mA | 5.374 mV | 5.341 mV | model_undershoot, 0.61% against 15% |
+| Dip below the settled 10 mA level | none | none | model_dynamic_drop, 0% against 15% of the undershoot |
+| Crossover at 10 mA | 571.9 kHz | 533.5 kHz | model_crossover, 6.7% against 20% |
+| Phase margin at 10 mA | 69.4 deg | 67.8 deg | |
+
+## Real-number model
+
+model/sarsen_rail_model.sv models the regulator for chip simulations. It runs in Icarus (or any
+simulator of SystemVerilog reals) on a fixed step of 2 ns, about 25 s of simulator time per
+millisecond, and contains no circuit simulator.
+
+| Port | Type | Function |
+|---|---|---|
+| vin | real input | input rail, V |
+| iload | real input | load current taken from vout, A |
+| vout | real output | output voltage, V |
+| iin | real output | current drawn from vin, A |
+| bias_en, pass_en, soft_mode, dis, cmp_en, tap[7:0], pgsel[2:0] | logic inputs | the sequencer's lines as the level shifters deliver them |
+| bias_ok, ilim, uv_ok, ov_ok | logic outputs | status lines back to the sequencer |
+
+Each node of the loop has its own equation. The pair's current follows a hyperbolic tangent of
+the input, with the transconductance and the tail current measured. The mirror's diode node is
+fed by the pair and by Cfb's current, and the amplifier output is loaded by the static input
+that each output level needs, which carries its measured DC gain. The gate driver's
+large-signal transfer comes from a closed-loop DC sweep at twelve loads, so the driver's current
+moves along its real curve through a load step, and the pass current follows it through the
+gate pole measured at each load. The pass device adds its output conductance and, near dropout,
+its triode region. The output network is the capacitor with its ESR, the string, the 12 uA
+minimum load and the discharge, solved implicitly each step. The ESL is left out (10 mA in 1 us
+across 1 nH is 10 uV). The bias starts after its measured start-up time while vin is above its
+measured least level, and the window comparators have the measured taps and hysteresis.
+
+The defaults are the typical corner's. `make model` runs the model bench at tt, which simulates
+the blocks through the same cells as every other bench (the extracted core among them), writes
+every parameter with its source into build/model/spec/model/tt/model_parameters.txt, and runs
+both load steps and both loop sweeps. A chip team can run the same bench at another corner with
+`signoff sim signoff/sarsen_rail.toml model --corner slow` and take that file's values.
+
+| Parameter | Typical | Taken from |
+|---|---|---|
+| I_TAIL | 8.02 uA | out's short-circuit current with the pair steered both ways |
+| GM_PAIR | 45.1 uS | gain over out's driving-point resistance, 10 mA |
+| GM_MIRROR | 60.9 uS | mir's driving-point conductance, 10 mA |
+| C_MIRROR, C_FB | 1.07 pF, 10.0 pF | mir's pole less Cfb; the core's own cap_cmim, AC |
+| C_AMP_OUT | 73.5 fF | out's pole, 10 mA |
+| FB_POLE_HZ | 1.85 MHz | fb over the held output |
+| OPERATING | 12 rows | closed-loop DC sweep, 10 uA to 15 mA |
+| PASS_LAMBDA, PASS_VDSAT_10MA | 0.083 /V, 0.26 V | pass device swept with its gate held at the 10 mA level |
+| I_SOFT_CAP, I_LIMIT_FLAG | 22.5 mA, 19.5 mA | soft mode into 10 ohm; least load with ilim_h high |
+| R_STRING, I_MIN_LOAD, R_DISCHARGE | 398 kohm, 12.1 uA, 910 ohm | the core and pass device with the output held |
+| BIAS_START_NS, BIAS_VIN_MIN | 1.67 us, 1.08 V | bias transient from en_h, and on a slow vin ramp |
+| COMPARATOR_HYSTERESIS | 5.05 mV | comparator DC sweeps up and down |
+
+The model does not carry PSRR, noise, mismatch, temperature or the amplifier's slew at the
+bias's start. Its ilim rises at a fixed pass current, where the transistor flag tracks the bias
+current (signoff/pending holds the flag's misses at slow).
+
+## Sequencer implementation
+
+The sequencer (rtl/sarsen_rail_seq.sv) goes through the kit's stock OpenROAD flow on
+sg13g2_stdcell with a 1 MHz clock, timed at the slow and fast Liberty with a 5% derate
+(`make flow`, flow/README.md): 335 cells in a 10,680 um2 core, no routing violation, a worst
+setup slack of 197.5 ns (slow) and a worst hold slack of 0.101 ns (fast).

@@ -1,0 +1,74 @@
+# Sequencer flow
+
+The sequencer (rtl/sarsen_rail_seq.sv, top module sarsen_rail_seq) is taken through the stock
+OpenROAD flow scripts on ihp-sg13g2 with sg13g2_stdcell, from synthesis to a routed layout with
+filler cells and metal fill. `bash flow/run.sh` runs the flow in build/flow, then times the final
+layout (6_final.odb with the flow's extracted 6_final.spef) in one OpenROAD session for each
+Liberty corner, and prints its figures. The d_cosim wrapper is not part of the layout.
+
+The clock is 1 MHz (1000 ns) with 0.1 ns of uncertainty and a 5% derate, early and late, on every
+cell and net delay. Inputs have no launch edge, since en and the status lines are asynchronous
+and synchronised in two flip-flops, vsel is held still ahead of en and rst_n is released while
+en is low. Each input may therefore move right at the clock edge (`-min 0`), which puts the whole
+clock tree latency on hold and removal, and the flow adds delay cells to cover it. The source
+keeps 80% of the period and every output must settle 20% of the period before the next edge.
+
+## Settings
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORNERS | slow fast | repair holds at slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty at once |
+| HOLD_SLACK_MARGIN | 0.1 ns | hold is repaired beyond zero, so the final extraction keeps it positive |
+| DIE_AREA, CORE_AREA | 145 um square, core from 20 to 125 um | the power ring on TopMetal1 and TopMetal2 needs the 20 um margin and a core of at least 100 um |
+| PLACE_DENSITY | 0.55 | about half of the core holds cells |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 binds the clock tree too |
+| MAKE_TRACKS | 0.48 um in x, 0.42 um in y on Metal1 to Metal5 | the platform's own tracks miss the cells' grid |
+| FASTROUTE_TCL | layer adjustment 0.3 | global routing leaves 30% of each layer free, which eases detailed routing on the new tracks |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | decap cells are left out of the fill |
+| OR_SEED, threads | 7, 2 | the routed result must repeat from run to run |
+
+Filler cells are placed by a PRE_DETAIL_ROUTE_TCL hook, so the router works around them and
+its count covers the filled layout. The flow's own repair after the clock tree is kept
+(SKIP_CTS_REPAIR_TIMING is not set), because the port budgets count from the ideal clock edge
+and need no second reading of the SDC once the tree is built. Neither the flow's `make drc` nor
+its `make lvs` is run, so the routing count is the detailed router's own rule set (it skips the
+LEF58 enclosure rules of the cut layers, as its log warns).
+
+## Figures
+
+| Figure | Source |
+|---|---|
+| route_violations | the last count of detailed routing in 5_2_route.log, which must match the entries of 5_route_drc.rpt |
+| setup_slack_ns, hold_slack_ns | the worst of the slow and fast sessions, each with its own Liberty only and the derate of the SDC |
+| electrical_violations | slew, capacitance and fanout limits, the worse corner |
+| power_uw | report_power at the typical Liberty (1.2 V, 25 C), with OpenSTA's default activity |
+| cell_count, core_area_um2 | the final layout without filler cells |
+
+The default activity toggles the clock every cycle and every other input at a tenth of the clock
+rate. The sequencer idles far below that, so power_uw is an upper estimate. The slow and fast
+figures (power_uw_slow, power_uw_fast) are printed too. All corners share the flow's one
+extraction, which has a single set of RC rules.
+
+## Results
+
+One run of `make flow` (`bash flow/run.sh`) on this tree's RTL took 94 s on two threads.
+
+| Figure | Value |
+|---|---|
+| route_violations | 0 |
+| setup_slack_ns | 197.51 (slow; 198.88 at fast) |
+| hold_slack_ns | 0.101 (fast; 0.379 at slow) |
+| electrical_violations | 0 |
+| power_uw | 4.24 (3.62 at slow, 5.30 at fast) |
+| cell_count | 335 |
+| core_area_um2 | 10,680 (104.64 by 102.06 um) |
+
+Setup slack is set by the port budgets, since no register-to-register path comes near the
+period. The flow inserts about 30 hold buffers (sg13g2_dlygate4sd3_1) after the clock tree (29 in
+the run above), most of them on the input paths and some between the two synchroniser stages,
+where they take well under a nanosecond of the cycle that a metastable first stage has to
+resolve.
+
+scripts/flow_figures.py reads the reports and fails on a missing report, a line it cannot read,
+a tool warning or error in a corner session, an unconstrained endpoint, a wrong derate, or a
+report of another Liberty than its corner's.
