@@ -174,11 +174,12 @@ targets run on the schematic.
      - serious
      - The model (model/sarsen_rail_model.sv) integrates the output node implicitly, with the
        ESR inside the same solve, and leaves the ESL out (1 nH at 10 mA per us is 10 uV). Every
-       inner node is integrated implicitly on its own conductance, so the step is 2 ns.
-     - Model bench (``make model``, the bench model of signoff/sarsen_rail.toml at tt): the model's
-       load step and its loop-gain sweep take about 40 s of Icarus between them, against about
-       3 minutes for the block runs and the transistor load step. The sequencer's bench runs
-       milliseconds of the model (case 18).
+       inner node is integrated implicitly on its own conductance, so the step is 5 ns.
+     - A millisecond of the model takes about 6 s in Icarus. The sequencer's bench (bench logic)
+       runs 3.4 ms of it in about 16 s (case 18). In the model bench (``make model``, at tt) the
+       model's load step and loop sweep take seconds against about 3 minutes for the block runs
+       and the transistor decks. At a 2 ns step the undershoot was the same to 1 uV and the
+       crossover 1% higher.
    * - 16
      - The undershoot is mostly static regulation (5.4 mV at tt, no ringing), set by the driver's
        current moving about 15 times through its degeneration. A small-signal driver gain taken at
@@ -186,15 +187,15 @@ targets run on the schematic.
        with a crossover 2 times wrong could still pass it.
      - serious
      - The model takes the driver's large-signal transfer and the amplifier's static input from
-       a closed-loop DC sweep of the extracted core at twelve loads (10 uA to 15 mA), and own rows
+       a closed-loop DC sweep of the extracted core at fourteen loads (10 uA to 15 mA), and own rows
        compare its dynamic drop and its crossover with the transistors'.
      - Rows model_undershoot, model_dynamic_drop and model_crossover, model bench at tt (``signoff
        sim signoff/sarsen_rail.toml model --corner tt``, extracted core). Undershoot 5.341 mV
        against 5.374 mV (0.61%), neither output dips below its settled 10 mA level, crossover
-       533.5 kHz against 571.9 kHz (6.7%), phase margin 67.8 against 69.4 degrees. With the
+       528.9 kHz against 571.9 kHz (7.5%), phase margin 67.7 against 69.4 degrees. With the
        planted tail fault (tail_one_unit, run by hand on a patched copy) the model's I_TAIL fell
        from 8.0 to 1.07 uA and GM_PAIR from 45 to 9.8 uS, and it still followed the transistors:
-       a 2.3 mV dip against 2.8 mV, a crossover of 411.5 against 408.4 kHz and 29 against 23
+       a 2.3 mV dip against 2.8 mV, a crossover of 410.4 against 408.4 kHz and 29 against 23
        degrees of margin, while phase_margin failed.
    * - 17
      - A shorted string unit, offered as the layout fault, moves the resistance by under 1%,

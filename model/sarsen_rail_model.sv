@@ -9,7 +9,7 @@
 // The defaults are the typical corner's, as the model bench printed them at tt on the extracted
 // core; the bench passes its own values at every run.
 module sarsen_rail_model #(
-    parameter real STEP_NS = 2.0,
+    parameter real STEP_NS = 5.0,
 
     // reference, string and output network
     parameter real VREF = 0.5,
@@ -25,19 +25,19 @@ module sarsen_rail_model #(
     parameter real I_TAIL = 8.0174e-6,
     parameter real GM_PAIR = 4.513e-5,
     parameter real GM_MIRROR = 6.0939e-5,
-    parameter real C_MIRROR = 1.0746e-12,
+    parameter real C_MIRROR = 1.1081e-11,
     parameter real C_FB = 1.0006e-11,
     parameter real C_AMP_OUT = 7.3533e-14,
-    parameter real AMP_OUT_HEADROOM = 0.4735,
+    parameter real AMP_OUT_HEADROOM = 0.47349,
 
     // Operating points of the closed loop at 1.2 V, one per load, each "pass current (A),
     // amplifier output (V), amplifier input fb - vref (V), gate pole (Hz)", rows split by ';'
-    parameter string OPERATING = "1.3025e-05 0.445494 0.00175893 113247; 3.5024e-05 0.468511 0.00159709 204371; 0.000103023 0.502103 0.00137234 389113; 0.000323021 0.545861 0.00109616 769632; 0.00100302 0.603075 0.000757081 1.51338e+06; 0.00200302 0.653465 0.000474199 2.27844e+06; 0.00320302 0.700942 0.000217789 3.00774e+06; 0.00500301 0.762427 -0.000103897 3.91568e+06; 0.00750301 0.839378 -0.000497439 4.97648e+06; 0.010003 0.911402 -0.000866648 5.89935e+06; 0.012503 0.980682 -0.00123899 6.73157e+06; 0.015003 1.04822 -0.00166122 7.49801e+06",
+    parameter string OPERATING = "1.3025e-05 0.445494 0.00175893 113247; 3.5024e-05 0.468511 0.00159709 204371; 0.000103023 0.502103 0.00137234 389113; 0.000323021 0.545861 0.00109616 769632; 0.00100302 0.603075 0.000757081 1.51338e+06; 0.00200302 0.653465 0.000474199 2.27844e+06; 0.00320302 0.700942 0.000217789 3.00774e+06; 0.00500301 0.762427 -0.000103897 3.91568e+06; 0.00750301 0.839378 -0.000497439 4.97648e+06; 0.00900301 0.883061 -0.000720412 5.54301e+06; 0.010003 0.911402 -0.000866648 5.89935e+06; 0.011003 0.939375 -0.00101351 6.24142e+06; 0.012503 0.980682 -0.00123899 6.73157e+06; 0.015003 1.04822 -0.00166122 7.49801e+06",
     parameter real V_SETTING_TABLE = 1.2,
 
     // pass device
     parameter real PASS_LAMBDA = 0.083172,
-    parameter real PASS_VDSAT_10MA = 0.255,
+    parameter real PASS_VDSAT_10MA = 0.25501,
 
     // soft mode
     parameter real I_SOFT_CAP = 0.022465,
@@ -74,7 +74,9 @@ module sarsen_rail_model #(
   // Tables
 
   real op_current[MAX_ROWS], op_amp_out[MAX_ROWS], op_input[MAX_ROWS], op_gate_pole[MAX_ROWS];
+  real log_current[MAX_ROWS], log_gate_pole[MAX_ROWS];
   int  op_rows;
+  real fb_share;
   real tap_ratio[8];
   real window_ratio[6];
   real numbers[64];
@@ -107,6 +109,10 @@ module sarsen_rail_model #(
       op_amp_out[row]   = numbers[4 * row + 1];
       op_input[row]     = numbers[4 * row + 2];
       op_gate_pole[row] = numbers[4 * row + 3];
+      if (op_current[row] <= 0.0 || op_gate_pole[row] <= 0.0)
+        $fatal(1, "sarsen_rail_model: OPERATING row %0d has no positive current or gate pole", row);
+      log_current[row]   = $ln(op_current[row]);
+      log_gate_pole[row] = $ln(op_gate_pole[row]);
       if (row > 0 && (op_current[row] <= op_current[row - 1] || op_amp_out[row] <= op_amp_out[row - 1]))
         $fatal(1, "sarsen_rail_model: OPERATING row %0d does not rise in current and amplifier output", row);
     end
@@ -120,6 +126,9 @@ module sarsen_rail_model #(
     for (int k = 0; k < 6; k++) window_ratio[k] = numbers[k];
 
     if (STEP_NS <= 0.0 || STEP_NS > 20.0) $fatal(1, "sarsen_rail_model: STEP_NS of %g is outside 0 to 20 ns", STEP_NS);
+
+    // share of its distance to the tap that fb moves in one step
+    fb_share = 1.0 - $exp(-2.0 * PI * FB_POLE_HZ * STEP_NS * 1.0e-9);
   end
 
   // Table look-ups, linear between rows and along the end rows' slopes outside them
@@ -132,31 +141,6 @@ module sarsen_rail_model #(
     return row;
   endfunction
 
-  function automatic real driver_current(input real amp_out);
-    int row;
-    row = segment(amp_out);
-    return op_current[row] + (amp_out - op_amp_out[row]) * driver_current_slope(amp_out);
-  endfunction
-
-  function automatic real driver_current_slope(input real amp_out);
-    int row;
-    row = segment(amp_out);
-    return (op_current[row + 1] - op_current[row]) / (op_amp_out[row + 1] - op_amp_out[row]);
-  endfunction
-
-  // the input the amplifier needs to hold its output at amp_out
-  function automatic real input_needed(input real amp_out);
-    int row;
-    row = segment(amp_out);
-    return op_input[row] + (amp_out - op_amp_out[row]) * input_needed_slope(amp_out);
-  endfunction
-
-  function automatic real input_needed_slope(input real amp_out);
-    int row;
-    row = segment(amp_out);
-    return (op_input[row + 1] - op_input[row]) / (op_amp_out[row + 1] - op_amp_out[row]);
-  endfunction
-
   // gate pole against pass current, interpolated in log current
   function automatic real gate_pole(input real current);
     int row;
@@ -164,44 +148,22 @@ module sarsen_rail_model #(
     level = current > op_current[0] ? current : op_current[0];
     row = 0;
     while (row < op_rows - 2 && level > op_current[row + 1]) row++;
-    share = ($ln(level) - $ln(op_current[row])) / ($ln(op_current[row + 1]) - $ln(op_current[row]));
+    share = ($ln(level) - log_current[row]) / (log_current[row + 1] - log_current[row]);
     if (share > 1.0) share = 1.0;
-    return op_gate_pole[row] * $exp(share * ($ln(op_gate_pole[row + 1]) - $ln(op_gate_pole[row])));
+    return op_gate_pole[row] * $exp(share * (log_gate_pole[row + 1] - log_gate_pole[row]));
   endfunction
 
-  // Pair and square law
+  // Pair
 
-  // diode-side share of the tail current above half, against the input fb - vref
-  function automatic real pair_current(input real difference);
-    real argument;
+  // The diode side's share of the tail current above half is I_TAIL/2 tanh(GM_PAIR x / I_TAIL)
+  // for an input x = fb - vref, so its slope at zero is GM_PAIR/2.
+  function automatic real pair_tanh(input real difference);
+    real argument, power;
     argument = GM_PAIR * difference / I_TAIL;
     if (argument > 20.0) argument = 20.0;
     if (argument < -20.0) argument = -20.0;
-    return 0.5 * I_TAIL * ($exp(2.0 * argument) - 1.0) / ($exp(2.0 * argument) + 1.0);
-  endfunction
-
-  function automatic real pair_slope(input real difference);
-    real argument, hyperbolic;
-    argument = GM_PAIR * difference / I_TAIL;
-    if (argument > 20.0) argument = 20.0;
-    if (argument < -20.0) argument = -20.0;
-    hyperbolic = ($exp(2.0 * argument) - 1.0) / ($exp(2.0 * argument) + 1.0);
-    return 0.5 * GM_PAIR * (1.0 - hyperbolic * hyperbolic);
-  endfunction
-
-  // share of the saturated current the pass device gives with headroom across it
-  function automatic real triode_share(input real headroom, input real current);
-    real saturation, ratio;
-    saturation = PASS_VDSAT_10MA * $sqrt((current > 1.0e-6 ? current : 1.0e-6) / 10.0e-3);
-    if (headroom <= 0.0) return 0.0;
-    ratio = headroom / saturation;
-    return ratio >= 1.0 ? 1.0 : ratio * (2.0 - ratio);
-  endfunction
-
-  // pass device current into the output, with its output conductance and, near dropout, its triode region
-  function automatic real pass_output(input real gate_current, input real output_voltage);
-    return gate_current * (1.0 + PASS_LAMBDA * (V_SETTING_TABLE - output_voltage)) *
-           triode_share(vin - output_voltage, gate_current);
+    power = $exp(2.0 * argument);
+    return (power - 1.0) / (power + 1.0);
   endfunction
 
   // State
@@ -216,6 +178,8 @@ module sarsen_rail_model #(
   real    ratio, uv_ratio, ov_ratio;
   logic   bias_running;
   logic   uv_state, ov_state;
+  logic [7:0] selected_tap;
+  logic [2:0] selected_window;
 
   initial begin
     fb = 0.0;
@@ -233,26 +197,36 @@ module sarsen_rail_model #(
     bias_running = 1'b0;
     uv_state = 1'b0;
     ov_state = 1'b0;
+    selected_tap = 'x;
+    selected_window = 'x;
   end
 
   // One step
 
   always #(STEP_NS) begin : step
-    real dt, source, conductance, rate, difference, target, needed;
-    real pass_out, pass_slope, internal, discharge_conductance, numerator, denominator, current;
+    int  row;
+    real dt, source, conductance, rate, difference, pair, target, needed, needed_slope, hyperbolic;
+    real pass_out, pass_slope, saturation, headroom_ratio, conductance_share;
+    real internal, discharge_conductance, numerator, denominator, current;
 
     dt = STEP_NS * 1.0e-9;
 
-    // selected taps
-    ratio = tap_ratio[0];
-    for (int k = 0; k < 8; k++) if (tap[k]) ratio = tap_ratio[k];
-    uv_ratio = window_ratio[0];
-    ov_ratio = window_ratio[1];
-    for (int k = 0; k < 3; k++)
-      if (pgsel[k]) begin
-        uv_ratio = window_ratio[2 * k];
-        ov_ratio = window_ratio[2 * k + 1];
-      end
+    // selected taps, looked up again only when the lines move
+    if (tap !== selected_tap) begin
+      selected_tap = tap;
+      ratio = tap_ratio[0];
+      for (int k = 0; k < 8; k++) if (tap[k]) ratio = tap_ratio[k];
+    end
+    if (pgsel !== selected_window) begin
+      selected_window = pgsel;
+      uv_ratio = window_ratio[0];
+      ov_ratio = window_ratio[1];
+      for (int k = 0; k < 3; k++)
+        if (pgsel[k]) begin
+          uv_ratio = window_ratio[2 * k];
+          ov_ratio = window_ratio[2 * k + 1];
+        end
+    end
 
     // bias start-up
     if (bias_en && vin >= BIAS_VIN_MIN) bias_time_ns = bias_time_ns + STEP_NS;
@@ -262,8 +236,24 @@ module sarsen_rail_model #(
     // Output node: capacitor, ESR, pass device, string, minimum and external load, discharge.
     // The capacitor's 1 nH ESL is left out, since 10 mA in 1 us across it is 10 uV, and its
     // picosecond time constant against the pass device would set the step.
-    pass_out = pass_output(pass_current, vout);
-    pass_slope = (pass_out - pass_output(pass_current, vout + 1.0e-3)) / 1.0e-3;
+
+    // The pass current carries its output conductance and, with less headroom than its
+    // saturation voltage (square law in the current), the triode region's share r (2 - r).
+    saturation = PASS_VDSAT_10MA * $sqrt((pass_current > 1.0e-6 ? pass_current : 1.0e-6) / 10.0e-3);
+    headroom_ratio = (vin - vout) / saturation;
+    conductance_share = 1.0 + PASS_LAMBDA * (V_SETTING_TABLE - vout);
+    if (headroom_ratio <= 0.0) begin
+      pass_out = 0.0;
+      pass_slope = 0.0;
+    end else if (headroom_ratio >= 1.0) begin
+      pass_out = pass_current * conductance_share;
+      pass_slope = pass_current * PASS_LAMBDA;
+    end else begin
+      pass_out = pass_current * conductance_share * headroom_ratio * (2.0 - headroom_ratio);
+      pass_slope = pass_current * (PASS_LAMBDA * headroom_ratio * (2.0 - headroom_ratio) +
+                                   conductance_share * (2.0 - 2.0 * headroom_ratio) / saturation);
+    end
+
     internal = bias_running ? I_MIN_LOAD : 0.0;
     discharge_conductance = dis ? 1.0 / R_DISCHARGE : 0.0;
     conductance = 1.0 / R_STRING + discharge_conductance + pass_slope;
@@ -283,18 +273,24 @@ module sarsen_rail_model #(
     vout_rate = (sensed - previous_sensed) / dt;
 
     // fb tap through its pole
-    fb = fb + (ratio * sensed - fb) * (1.0 - $exp(-2.0 * PI * FB_POLE_HZ * dt));
+    fb = fb + (ratio * sensed - fb) * fb_share;
     difference = fb - VREF;
+    pair = 0.5 * I_TAIL * pair_tanh(difference);
 
     if (bias_running) begin
-      // mirror diode node with Cfb's current: (C_MIRROR + C_FB) dm/dt = i_pair - gm_m m + C_FB dvout/dt
-      mirror = ((C_MIRROR + C_FB) / dt * mirror + pair_current(difference) + C_FB * vout_rate) /
-               ((C_MIRROR + C_FB) / dt + GM_MIRROR);
+      // Mirror diode node with Cfb's current: C_MIRROR dm/dt = i_pair - gm_m m + C_FB dvout/dt.
+      // C_MIRROR is the node's whole capacitance as its pole gives it, Cfb's among it.
+      mirror = (C_MIRROR / dt * mirror + pair + C_FB * vout_rate) / (C_MIRROR / dt + GM_MIRROR);
 
-      // amplifier output: C_AMP_OUT da/dt = 2 i_pair(needed(a)) - i_pair(fb - vref) - gm_m m
-      needed = input_needed(amp_out);
-      rate = 2.0 * pair_current(needed) - pair_current(difference) - GM_MIRROR * mirror;
-      conductance = -2.0 * pair_slope(needed) * input_needed_slope(amp_out);
+      // Amplifier output: C_AMP_OUT da/dt = 2 i_pair(needed(a)) - i_pair(fb - vref) - gm_m m,
+      // where needed(a) is the table's input for an output at a. It stands in for the output's
+      // own conductance, so the static gain is the measured one at every load.
+      row = segment(amp_out);
+      needed_slope = (op_input[row + 1] - op_input[row]) / (op_amp_out[row + 1] - op_amp_out[row]);
+      needed = op_input[row] + (amp_out - op_amp_out[row]) * needed_slope;
+      hyperbolic = pair_tanh(needed);
+      rate = I_TAIL * hyperbolic - pair - GM_MIRROR * mirror;
+      conductance = -GM_PAIR * (1.0 - hyperbolic * hyperbolic) * needed_slope;
       amp_out = amp_out + dt * rate / (C_AMP_OUT + dt * conductance);
     end else begin
       mirror = 0.0;
@@ -305,7 +301,10 @@ module sarsen_rail_model #(
     if (amp_out < 0.0) amp_out = 0.0;
 
     // gate driver and the gate pole
-    target = pass_en && bias_running ? driver_current(amp_out) : 0.0;
+    row = segment(amp_out);
+    target = op_current[row] + (amp_out - op_amp_out[row]) *
+             (op_current[row + 1] - op_current[row]) / (op_amp_out[row + 1] - op_amp_out[row]);
+    if (!pass_en || !bias_running) target = 0.0;
     if (target < 0.0) target = 0.0;
     if (soft_mode && target > I_SOFT_CAP) target = I_SOFT_CAP;
     pass_current = pass_current + (target - pass_current) *

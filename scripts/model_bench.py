@@ -16,10 +16,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, phase_margin, read_columns, undershoot  # noqa: E402
 
 # loads of the closed-loop table, as the operating deck sweeps them
-TABLE_LOADS = (10e-6, 32e-6, 100e-6, 320e-6, 1e-3, 2e-3, 3.2e-3, 5e-3, 7.5e-3, 10e-3, 12.5e-3, 15e-3)
+TABLE_LOADS = (10e-6, 32e-6, 100e-6, 320e-6, 1e-3, 2e-3, 3.2e-3, 5e-3, 7.5e-3, 9e-3, 10e-3, 11e-3, 12.5e-3, 15e-3)
 SMALL_SIGNAL_LOADS = (100e-6, 1e-3, 10e-3)
 STEP_WINDOWS = {"before": (25e-6, 29.9e-6), "step": (30e-6, 80e-6), "settled": (75e-6, 79.9e-6)}
-MODEL_STEP_NS = 2.0
+MODEL_STEP_NS = 5.0
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -315,10 +315,6 @@ def model_parameters(operating, statics, pass_figures, small_figures, blocks, vs
     lam, saturation = pass_figures
     small, tail = small_figures
     at_step_end = small[-1]
-    c_mirror = at_step_end["c_mirror_total"] - cfb
-    if c_mirror <= 0:
-        raise MeasureError(f"mir's capacitance {at_step_end['c_mirror_total']:.4g} F is not above Cfb {cfb:.4g} F")
-
     points = [(p["current"], p["gate_pole"]) for p in small]
     rows_text = "; ".join(f"{row[1]:.6g} {row[2]:.6g} {row[3]:.6g} {log_interpolate(points, row[1]):.6g}" for row in table)
     quiescent = table[0][6] - table[0][1]
@@ -335,7 +331,7 @@ def model_parameters(operating, statics, pass_figures, small_figures, blocks, vs
         ("I_TAIL", f"{tail:.6g}", "small signal: half the swing of out's short-circuit current, pair steered"),
         ("GM_PAIR", f"{at_step_end['gm_pair']:.6g}", "small signal: gain over out's resistance, 10 mA"),
         ("GM_MIRROR", f"{at_step_end['gm_mirror']:.6g}", "small signal: mir's conductance, 10 mA"),
-        ("C_MIRROR", f"{c_mirror:.6g}", "small signal: mir's capacitance less Cfb, 10 mA"),
+        ("C_MIRROR", f"{at_step_end['c_mirror_total']:.6g}", "small signal: mir's whole capacitance from its pole, 10 mA"),
         ("C_FB", f"{cfb:.6g}", "blocks: the core's own cap_cmim from mir to vout, AC"),
         ("C_AMP_OUT", f"{at_step_end['c_out']:.6g}", "small signal: out's capacitance, 10 mA"),
         ("AMP_OUT_HEADROOM", f"{vdd - operating['amp_out_max']:.6g}", "operating: vin less out with the driver at its cap"),

@@ -77,7 +77,7 @@ def test_cfb_lines_moves_both_halves_and_fails_without_one():
 def test_operating_parameters_reads_the_table():
     result = model_bench.operating_parameters(case("model_operating.log"))
     assert len(result["table"]) == len(model_bench.TABLE_LOADS)
-    assert result["table"][9][1] == pytest.approx(0.010003)
+    assert result["table"][10][1] == pytest.approx(0.010003)
     assert result["soft_cap"] == pytest.approx(0.022465)
     assert result["flag_threshold"] == pytest.approx(0.0195028)
 
@@ -227,16 +227,16 @@ def test_model_parameters_known_answer():
               model_bench.model_parameters(operating, statics, (0.08, 0.27), small, blocks, 1.2, 1.8, 0.1)}
     assert float(values["R_STRING"]) == pytest.approx(400e3)
     assert float(values["R_DISCHARGE"]) == pytest.approx(1000)
-    # mir at 10 mA: 16 kohm at 800 kHz is 12.43 pF, of which Cfb is 10 pF
+    # mir at 10 mA: 16 kohm at 800 kHz is 12.43 pF, Cfb's 10 pF among it
     assert float(values["C_FB"]) == pytest.approx(10e-12)
-    assert float(values["C_MIRROR"]) == pytest.approx(1 / (2 * math.pi * 8e5 * 16e3) - 10e-12, rel=1e-4)
+    assert float(values["C_MIRROR"]) == pytest.approx(1 / (2 * math.pi * 8e5 * 16e3), rel=1e-4)
     assert float(values["I_TAIL"]) == pytest.approx(8e-6)
     assert float(values["AMP_OUT_HEADROOM"]) == pytest.approx(1.8 - 1.32651)
     assert float(values["COMPARATOR_HYSTERESIS"]) == pytest.approx(5.0e-3)
     assert float(values["ESR"]) == pytest.approx(0.1)
     rows = values["OPERATING"].strip('"').split("; ")
     assert len(rows) == len(model_bench.TABLE_LOADS)
-    assert rows[9].split()[:2] == ["0.010003", "0.911402"]
+    assert rows[10].split()[:2] == ["0.010003", "0.911402"]
 
 
 def test_model_parameters_fails_without_a_figure():

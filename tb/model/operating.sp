@@ -15,7 +15,7 @@ set noaskquit
 
 * Each row: load, pass current, amplifier output, fb - vref, vout, gate, vin current.
 echo "table begin"
-foreach il 10e-6 32e-6 100e-6 320e-6 1e-3 2e-3 3.2e-3 5e-3 7.5e-3 10e-3 12.5e-3 15e-3
+foreach il 10e-6 32e-6 100e-6 320e-6 1e-3 2e-3 3.2e-3 5e-3 7.5e-3 9e-3 10e-3 11e-3 12.5e-3 15e-3
   alter iload dc = $il
   op
   let ipass = i(vpass)

@@ -117,7 +117,7 @@ from those runs, and compares the model's load step and loop with the transistor
 |---|---|---|---|---|
 | model_undershoot | at most 15% | 5.374 mV | 5.341 mV | 0.61% |
 | model_dynamic_drop, dip below the settled 10 mA level | at most 15% of the undershoot | none | none | 0% |
-| model_crossover, 10 mA | at most 20% | 571.9 kHz | 533.5 kHz | 6.7% |
+| model_crossover, 10 mA | at most 20% | 571.9 kHz | 528.9 kHz | 7.5% |
 
 The sequencer's self-checking bench (tb/logic/sarsen_rail_seq_tb.sv, `make logic`) runs it
 around the model through 20 cases, among them a wake-up to each setting, en dropped mid-ramp,
@@ -133,7 +133,7 @@ logic_hold_slack), and 4.24 uW at the typical Liberty (flow/README.md).
 Two planted faults test these parts. tail_one_unit draws and netlists the amplifier's tail at
 one bias unit: the model's I_TAIL falls from 8.0 to 1.07 uA and GM_PAIR from 45 to 9.8 uS (model
 bench run by hand on a patched copy), and phase_margin fails (21 degrees at tt). The model still
-followed the transistors there (a crossover of 411.5 against 408.4 kHz). logic_pgood_no_debounce
+followed the transistors there (a crossover of 410.4 against 408.4 kHz). logic_pgood_no_debounce
 raises pgood without its debounce, and the sequencer's bench fails in its two window-loss cases.
 
 ## Use

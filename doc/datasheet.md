@@ -88,14 +88,14 @@ cells in the same run.
 |---|---|---|---|
 | Undershoot, 100 uA to 10 mA | 5.374 mV | 5.341 mV | model_undershoot, 0.61% against 15% |
 | Dip below the settled 10 mA level | none | none | model_dynamic_drop, 0% against 15% of the undershoot |
-| Crossover at 10 mA | 571.9 kHz | 533.5 kHz | model_crossover, 6.7% against 20% |
-| Phase margin at 10 mA | 69.4 deg | 67.8 deg | |
+| Crossover at 10 mA | 571.9 kHz | 528.9 kHz | model_crossover, 7.5% against 20% |
+| Phase margin at 10 mA | 69.4 deg | 67.7 deg | |
 
 ## Real-number model
 
 model/sarsen_rail_model.sv models the regulator for chip simulations. It runs in Icarus (or any
-simulator of SystemVerilog reals) on a fixed step of 2 ns, about 25 s of simulator time per
-millisecond, and contains no circuit simulator.
+simulator of SystemVerilog reals) on a fixed step of 5 ns, about 6 s of Icarus per millisecond,
+and contains no circuit simulator.
 
 | Port | Type | Function |
 |---|---|---|
@@ -110,7 +110,7 @@ Each node of the loop has its own equation. The pair's current follows a hyperbo
 the input, with the transconductance and the tail current measured. The mirror's diode node is
 fed by the pair and by Cfb's current, and the amplifier output is loaded by the static input
 that each output level needs, which carries its measured DC gain. The gate driver's
-large-signal transfer comes from a closed-loop DC sweep at twelve loads, so the driver's current
+large-signal transfer comes from a closed-loop DC sweep at fourteen loads, so the driver's current
 moves along its real curve through a load step, and the pass current follows it through the
 gate pole measured at each load. The pass device adds its output conductance and, near dropout,
 its triode region. The output network is the capacitor with its ESR, the string, the 12 uA
@@ -122,17 +122,20 @@ The defaults are the typical corner's. `make model` runs the model bench at tt, 
 the blocks through the same cells as every other bench (the extracted core among them), writes
 every parameter with its source into build/model/spec/model/tt/model_parameters.txt, and runs
 both load steps and both loop sweeps. A chip team can run the same bench at another corner with
-`signoff sim signoff/sarsen_rail.toml model --corner slow` and take that file's values.
+`signoff sim signoff/sarsen_rail.toml model --corner slow` and take that file's values. At slow
+it gave an undershoot within 0.7% of the transistors' (7.17 against 7.22 mV) and a crossover 11%
+low (394.5 against 444.4 kHz), with the model's phase margin 9 degrees high (91.7 against 82.3),
+so the model is closest at typical, where its rows hold it.
 
 | Parameter | Typical | Taken from |
 |---|---|---|
 | I_TAIL | 8.02 uA | out's short-circuit current with the pair steered both ways |
 | GM_PAIR | 45.1 uS | gain over out's driving-point resistance, 10 mA |
 | GM_MIRROR | 60.9 uS | mir's driving-point conductance, 10 mA |
-| C_MIRROR, C_FB | 1.07 pF, 10.0 pF | mir's pole less Cfb; the core's own cap_cmim, AC |
+| C_MIRROR, C_FB | 11.1 pF, 10.0 pF | mir's whole capacitance from its pole; the core's own cap_cmim, AC |
 | C_AMP_OUT | 73.5 fF | out's pole, 10 mA |
 | FB_POLE_HZ | 1.85 MHz | fb over the held output |
-| OPERATING | 12 rows | closed-loop DC sweep, 10 uA to 15 mA |
+| OPERATING | 14 rows | closed-loop DC sweep, 10 uA to 15 mA |
 | PASS_LAMBDA, PASS_VDSAT_10MA | 0.083 /V, 0.26 V | pass device swept with its gate held at the 10 mA level |
 | I_SOFT_CAP, I_LIMIT_FLAG | 22.5 mA, 19.5 mA | soft mode into 10 ohm; least load with ilim_h high |
 | R_STRING, I_MIN_LOAD, R_DISCHARGE | 398 kohm, 12.1 uA, 910 ohm | the core and pass device with the output held |

@@ -238,7 +238,17 @@ With eight loads in the closed-loop table, the driver's slope at 10 mA was the s
 3.2 mA, 9% under the local slope, and the model's loop gain stood 10% under the transistors' at
 every frequency below the crossover. Fix: twelve loads, four of them from 5 to 12.5 mA, and the
 out and mir capacitances taken at 10 mA in place of their mean over three loads. The crossover
-error went from 15% to 6.7%.
+error went from 15% to 6.7% (7.6% once the model's step went from 2 to 5 ns). The same bench at
+slow then gave a crossover 17% low: the amplifier's gain bends hard at 10 mA there (158 below
+it, 99 above it in the table's secants, 144 in AC), so two more loads went in at 9 and 11 mA,
+and the error at slow fell to 11% (7.5% at tt).
+
+## Model bench: mir's capacitance below Cfb at slow
+
+The model first took mir's capacitance as the node's capacitance from its pole less Cfb. At slow
+the pole gave 10.5 pF against an 11.0 pF Cfb, and the bench stopped. The pole is what the loop
+sees, and the split is not needed. Fix: C_MIRROR is the node's whole capacitance from its pole,
+and Cfb's current is injected with the capacitor's own value.
 
 ## Flow: reports and the core's size
 
