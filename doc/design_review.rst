@@ -193,10 +193,10 @@ targets run on the schematic.
        sim signoff/sarsen_rail.toml model --corner tt``, extracted core). Undershoot 5.341 mV
        against 5.374 mV (0.61%), neither output dips below its settled 10 mA level, crossover
        528.9 kHz against 571.9 kHz (7.5%), phase margin 67.7 against 69.4 degrees. With the
-       planted tail fault (tail_one_unit, run by hand on a patched copy) the model's I_TAIL fell
-       from 8.0 to 1.07 uA and GM_PAIR from 45 to 9.8 uS, and it still followed the transistors:
-       a 2.3 mV dip against 2.8 mV, a crossover of 410.4 against 408.4 kHz and 29 against 23
-       degrees of margin, while phase_margin failed.
+       planted tail fault (tail_three_units, run by hand on a patched copy) the model's I_TAIL
+       fell from 8.0 to 3.05 uA and GM_PAIR from 45.1 to 21.4 uS, and it still followed the
+       transistors: a 0.32 mV dip against 0.55 mV, a crossover of 520.2 against 541.3 kHz and
+       41.6 against 40.1 degrees of margin, while phase_margin failed.
    * - 17
      - A shorted string unit, offered as the layout fault, moves the resistance by under 1%,
        which lvs tolerates, and the output by about 0.5%, which the accuracy row absorbs.

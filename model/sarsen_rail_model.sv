@@ -41,7 +41,7 @@ module sarsen_rail_model #(
 
     // soft mode
     parameter real I_SOFT_CAP = 0.022465,
-    parameter real I_LIMIT_FLAG = 0.019503,
+    parameter real I_LIMIT_FLAG = 0.019403,
 
     // bias and comparators
     parameter real BIAS_START_NS = 1671.1,

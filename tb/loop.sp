@@ -6,10 +6,10 @@
 .param vset=1.2 esr=0
 .include core.inc
 
-* break: DC closed through Lbrk, AC driven into the sense side
-Lbrk vout vsense 1e6
-Cinj vinj vsense 1
-Vinj vinj 0 dc 0 ac 1
+* Break: a series source between the output and the sense side, closed at DC. The sense side
+* (string and Cfb) is tens of kilohms at the crossover against the output's fraction of an ohm,
+* so T = -v(vout)/v(vsense) holds to well under 0.1%.
+Vinj vsense vout dc 0 ac 1
 
 * off-chip capacitor and load
 Cout vout cesr 1u
@@ -18,9 +18,12 @@ Lesl cesl 0 1n
 Iload vout 0 dc 10u
 
 * At slow_cold, 1.0 V and 32 uA the operating point ran out of the default 100 iterations in
-* every gmin step, and ngspice's transient fall-back through Lbrk is false.
-.option itl1=1000
-.nodeset v(xc.out)=0.7 v(xc.mir)=0.8 v(gate)={vdd-0.75}
+* every gmin step. The nodesets sit inside the sweep's range (at tt, out from 0.45 to 0.91 V and
+* the gate from 0.49 to 0.91 V below vdd); with the gate at its 10 mA level the planted tail fault
+* failed at 10 uA there. The measurement refuses a run whose operating point fell back to a
+* transient one.
+.option itl1=1000 noopiter
+.nodeset v(xc.out)=0.6 v(xc.mir)=0.7 v(gate)={vdd-0.65}
 
 .control
 set noaskquit

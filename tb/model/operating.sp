@@ -28,41 +28,34 @@ foreach il 10e-6 32e-6 100e-6 320e-6 1e-3 2e-3 3.2e-3 5e-3 7.5e-3 9e-3 10e-3 11e
 end
 echo "table end"
 
-* soft-mode cap: the output pulled to about 0.3 V by 10 ohm, the amplifier driven to its top
+* Soft mode, each point of a dc sweep started from the last, since a fresh operating point with
+* the amplifier at its top fell back to a transient one with the tail fault planted: the load
+* resistor swept down to 10 ohm for the cap, then the load current swept up to the cap for the
+* least current at which ilim_h is high (0 where it never is).
 let halfv = 0.5*v(vsup)
 set half = "$&halfv"
 let vddv = v(vsup)
+set vddh = "$&vddv"
 alter iload dc = 0
-alter vsoft dc = $&vddv
-alter rheavy = 10
-op
-let icapv = i(vpass)
+alter vsoft dc = $vddh
+dc rheavy 1200 10 -10
+let last = length(i(vpass)) - 1
+let icapv = i(vpass)[last]
 set icap = "$&icapv"
-let ampmax = v(out)
-let flag = v(ilim_h)
+let ampmax = v(out)[last]
+let flag = v(ilim_h)[last]
 echo "soft_cap = $&icapv"
 echo "amp_out_max = $&ampmax"
 echo "flag_at_cap = $&flag"
 
-* flag threshold: the least load in soft mode at which ilim_h is high, in 0.5 mA steps
 alter rheavy = 1e9
-set threshold = 0
-set load = 2e-3
-repeat 60
-  alter iload dc = $load
-  op
-  if v(ilim_h) > $half
-    let found = i(vpass)
-    set threshold = "$&found"
-    break
-  end
-  let next = $load + 0.5e-3
-  set load = "$&next"
-  let beyond = $load - 0.98*$icap
-  if beyond > 0
-    break
-  end
-end
-echo "flag_threshold = $threshold"
+let top = 0.98*$icap
+set top = "$&top"
+dc iload 1e-3 $top 0.1e-3
+let high = v(ilim_h) gt $half
+let masked = i(vpass)*high + 1*(1 - high)
+let least = vecmin(masked)
+let threshold = least*(least lt 1)
+echo "flag_threshold = $&threshold"
 .endc
 .end

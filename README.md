@@ -130,11 +130,13 @@ sg13g2_stdcell at 1 MHz with the slow and fast Liberty and a 5% derate: no routi
 197.5 ns of setup slack and 0.101 ns of hold slack (rows logic_route, logic_setup_slack,
 logic_hold_slack), and 4.24 uW at the typical Liberty (flow/README.md).
 
-Two planted faults test these parts. tail_one_unit draws and netlists the amplifier's tail at
-one bias unit: the model's I_TAIL falls from 8.0 to 1.07 uA and GM_PAIR from 45 to 9.8 uS (model
-bench run by hand on a patched copy), and phase_margin fails (21 degrees at tt). The model still
-followed the transistors there (a crossover of 410.4 against 408.4 kHz). logic_pgood_no_debounce
-raises pgood without its debounce, and the sequencer's bench fails in its two window-loss cases.
+Two planted faults test these parts. tail_three_units draws and netlists the amplifier's tail at
+three bias units: the model's I_TAIL falls from 8.0 to 3.05 uA and GM_PAIR from 45.1 to 21.4 uS
+(model bench run by hand on a patched copy), and phase_margin fails (36.7 degrees at tt, 1.0 V,
+and 12 of its 24 runs below 45 degrees). The model still followed the transistors there (a
+crossover of 520.2 against 541.3 kHz and 41.6 against 40.1 degrees at 1.2 V).
+logic_pgood_no_debounce raises pgood without its debounce, and the sequencer's bench fails in its
+two window-loss cases.
 
 ## Use
 

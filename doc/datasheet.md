@@ -58,8 +58,8 @@ On en the sequencer starts the bias, waits for bias_ok to hold for 16 cycles, th
 feedback tap from 0.5 V up to the setting in 0.1 V steps of at least 8 cycles, each taken only
 while the soft-mode current cap is not holding. The driver's current cap limits the pass current
 to about 22 mA at tt through the whole ramp, so each step charges the 1 uF in a few
-microseconds. Soft mode ends, and pgood rises, once both window comparators have agreed for 4
-cycles. pgood falls as soon as the synchronised window is lost and rises again only after 4 good
+microseconds. Soft mode ends, and pgood rises, once ilim has been low for 2 cycles and both
+window comparators have agreed for 4. pgood falls as soon as the synchronised window is lost and rises again only after 4 good
 cycles. A re-enable onto an output still above the new window discharges it through the
 output discharge, which is held 32 cycles after the upper comparator clears.
 
@@ -93,9 +93,9 @@ cells in the same run.
 
 ## Real-number model
 
-model/sarsen_rail_model.sv models the regulator for chip simulations. It runs in Icarus (or any
-simulator of SystemVerilog reals) on a fixed step of 5 ns, about 6 s of Icarus per millisecond,
-and contains no circuit simulator.
+model/sarsen_rail_model.sv models the regulator for chip simulations. It runs in Icarus on a
+fixed step of 5 ns, about 6 s per millisecond, and contains no circuit simulator. Verilator's lint
+passes it, but it has been simulated in Icarus only.
 
 | Port | Type | Function |
 |---|---|---|
@@ -137,7 +137,7 @@ so the model is closest at typical, where its rows hold it.
 | FB_POLE_HZ | 1.85 MHz | fb over the held output |
 | OPERATING | 14 rows | closed-loop DC sweep, 10 uA to 15 mA |
 | PASS_LAMBDA, PASS_VDSAT_10MA | 0.083 /V, 0.26 V | pass device swept with its gate held at the 10 mA level |
-| I_SOFT_CAP, I_LIMIT_FLAG | 22.5 mA, 19.5 mA | soft mode into 10 ohm; least load with ilim_h high |
+| I_SOFT_CAP, I_LIMIT_FLAG | 22.5 mA, 19.4 mA | soft mode swept down to 10 ohm; least load with ilim_h high |
 | R_STRING, I_MIN_LOAD, R_DISCHARGE | 398 kohm, 12.1 uA, 910 ohm | the core and pass device with the output held |
 | BIAS_START_NS, BIAS_VIN_MIN | 1.67 us, 1.08 V | bias transient from en_h, and on a slow vin ramp |
 | COMPARATOR_HYSTERESIS | 5.05 mV | comparator DC sweeps up and down |
