@@ -8,7 +8,8 @@
 
 * Break: a series source between the output and the sense side, closed at DC. The sense side
 * (string and Cfb) is tens of kilohms at the crossover against the output's fraction of an ohm,
-* so T = -v(vout)/v(vsense) holds to well under 0.1%.
+* so T = -v(vout)/v(vsense) holds; all 24 margins of the row matched those of the earlier 1 MH
+* break to 0.01 degree.
 Vinj vsense vout dc 0 ac 1
 
 * off-chip capacitor and load
@@ -19,9 +20,8 @@ Iload vout 0 dc 10u
 
 * At slow_cold, 1.0 V and 32 uA the operating point ran out of the default 100 iterations in
 * every gmin step. The nodesets sit inside the sweep's range (at tt, out from 0.45 to 0.91 V and
-* the gate from 0.49 to 0.91 V below vdd); with the gate at its 10 mA level the planted tail fault
-* failed at 10 uA there. The measurement refuses a run whose operating point fell back to a
-* transient one.
+* the gate from 0.49 to 0.91 V below vdd), so that no load starts from the far end of it. The
+* measurement refuses a run whose operating point fell back to a transient one.
 .option itl1=1000 noopiter
 .nodeset v(xc.out)=0.6 v(xc.mir)=0.7 v(gate)={vdd-0.65}
 

@@ -57,7 +57,8 @@ the comparators).
 
 The extracted figures below come from `signoff run signoff/sarsen_rail.toml` as `.ci/run` makes
 it, at the four corners tt, slow (ss, 1.62 V, 105 C), fast (ff, 1.98 V, -40 C) and slow_cold
-(ss, 1.62 V, -40 C), on a clean clone of commit 3c7d1a8. The schematic figures come
+(ss, 1.62 V, -40 C), on a clean clone. They were first taken at commit 3c7d1a8 and came out the
+same in the run on commit 257e2d5. The schematic figures come
 from `signoff sim signoff/sarsen_rail.toml loadstep loop psrr accuracy wakeup iq --schematic`.
 The worst value over the corners is given with the place that gave it, and the typical one
 beside it.
@@ -187,5 +188,5 @@ drc refuses the core with the mirror's substrate ties left out.
 | tb/ | the ngspice benches, tb/model/ (the model bench's decks and the model's own benches), tb/logic/ (the sequencer's bench and reset test), and tb/review.toml, the configuration of the runs outside CI (crossings, re-enable) |
 | scripts/ | the bench measurements, the model bench, the flow's report parser, the sequencer's bench command, the string generator, the sequencer build and the plots |
 | signoff/ | the two configurations, the locked limits and the pending list |
-| tests/ | unit tests of the measurements, their inputs in tests/cases/, and the planted faults (Cfb on the wrong node and the amplifier's tail at one unit, each in the schematic and layout alike, the mirror's substrate ties left out of the layout, pgood without its debounce) |
+| tests/ | unit tests of the measurements, their inputs in tests/cases/, and the planted faults (Cfb on the wrong node and the amplifier's tail at three units, each in the schematic and layout alike, the mirror's substrate ties left out of the layout, pgood without its debounce) |
 | doc/ | the datasheet, the design review table, the design failures, the crossings record and the plots |

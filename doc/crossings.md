@@ -32,7 +32,9 @@ configuration there. `make crossings` calls `signoff sim` once for each crossing
 part of CI. The lists can be narrowed on the command line, for example
 `make crossings CROSSINGS=fast_hot_1v62 CROSSING_BENCHES=pgood`. The figures below come from the
 target run in parts in this way. The pgood and error_amp benches changed while the runs were
-made, so they were run again, and the table gives the later runs.
+made, so they were run again, and the table gives the later runs. The error_amp bench changed
+once more, to hold vout with its source alone, and its four crossings were run again with it
+(the gain at slow_cold_1v98 rose from 44.1 to 45.4 dB; the rest moved by 0.1 dB or less).
 
 The benches are bias, shifters (level_shifter, vcore_monitor, level_down), pgood (feedback string
 and pgood_comparator, nominal sample, 1.0, 1.1 and 1.2 V), softcap (gate driver and pass device,
@@ -96,9 +98,9 @@ nominal sample only.
 | sequencing | fast_hot_1v62 | output 6.8 mV, vin current 90 nA | met |
 | sequencing | fast_rc_wcs | output 0.21 mV, vin current 1.1 nA (1.98 V) | met |
 | sequencing | slow_rc_bcs | output 0.99 mV, vin current 14 nA (1.98 V) | met |
-| error_amp | slow_cold_1v98 | gain 44.1 dB, tail margin 407 mV, fb pole 1.32 MHz | fb pole missed |
+| error_amp | slow_cold_1v98 | gain 45.4 dB, tail margin 407 mV, fb pole 1.32 MHz | fb pole missed |
 | error_amp | fast_hot_1v62 | gain 30.7 dB (10 uA), tail margin 127 mV, fb pole 1.86 MHz | gain and fb pole missed |
-| error_amp | fast_rc_wcs | gain 43.8 dB, tail margin 518 mV, fb pole 1.35 MHz | fb pole missed |
+| error_amp | fast_rc_wcs | gain 43.9 dB, tail margin 518 mV, fb pole 1.35 MHz | fb pole missed |
 | error_amp | slow_rc_bcs | gain 39.7 dB (10 uA), tail margin 11 mV, fb pole 1.90 MHz | all three missed |
 | wakeup | slow_cold_1v98 | 113.9 us, inrush 25.2 mA, settled with pgood | met |
 | wakeup | fast_hot_1v62 | 111.5 us, inrush 29.5 mA, settled with pgood | met |

@@ -9,8 +9,9 @@ of the error amplifier's mirror.
 
 Each figure below names the run that made it and whether it comes from the extracted core
 (every block outside the core is schematic), the schematic, or the real-number model. The
-transistor figures come from `signoff run signoff/sarsen_rail.toml` in CI at the four corners tt,
-slow (ss, 1.62 V, 105 C), fast (ff, 1.98 V, -40 C) and slow_cold (ss, 1.62 V, -40 C). The model
+transistor figures come from `signoff run signoff/sarsen_rail.toml` in CI (the run on commit
+257e2d5) at the four corners tt, slow (ss, 1.62 V, 105 C), fast (ff, 1.98 V, -40 C) and slow_cold
+(ss, 1.62 V, -40 C). The model
 figures come from `make model` (the model bench at tt) and `make datasheet`.
 
 ## Pins

@@ -266,12 +266,13 @@ one edge more; the sag now starts just after an edge.
 ## Planted tail fault: operating points lost at slow_cold
 
 The tail fault first put the amplifier's tail at one bias unit. In CI its loop runs at slow_cold
-and 1.0 V fell back to a transient operating point at 10 uA, the loop measurement refused them,
-and the row counted as not measured instead of failed, so the faults check failed. Three changes
-to the loop deck left the design's 24 margins exactly as they were (55.35 to 88.03 degrees) but
-did not cure the one-unit case: nodesets inside the sweep's range (the gate's had sat at its
-10 mA level), ngspice's noopiter, and a series source in place of the inductor and capacitor
-break. Two units failed in the same way, and where the operating point fell back the loop gain
-made no sense. The fault is now three units, whose loop runs converged at every corner and load
-and missed the row in 12 of 24 runs. The model bench's soft-mode search, a fresh operating point
-at each load, fell back as well with the fault planted, so it now runs as two dc sweeps.
+and 1.0 V fell back to a transient operating point at 10 uA, the loop measurement refused them, and
+the row counted as not measured instead of failed, so the faults check failed. Three changes to the
+loop deck left the range of the design's 24 margins where it was (55.35 to 88.03 degrees), and the
+last one matched the one before it to 0.01 degree in every run, but none cured the one-unit case:
+nodesets inside the sweep's range (the gate's had sat at its 10 mA level), ngspice's noopiter, and
+a series source in place of the inductor and capacitor break. Two units failed in the same way, and
+where the operating point fell back the loop gain made no sense. The fault is now three units,
+whose loop runs converged at every corner and load and missed the row in 12 of 24 runs. The model
+bench's soft-mode search, a fresh operating point at each load, fell back as well with the fault
+planted, so it now runs as two dc sweeps.
