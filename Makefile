@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl string layout check-generated unit signoff test sim model logic flow datasheet review review-vin-late review-sink review-reenable crossings clean
+.PHONY: all deps rtl string layout check-generated lint unit signoff test sim model logic flow datasheet review review-vin-late review-sink review-reenable crossings clean
 
 all: rtl string
 
@@ -30,6 +30,11 @@ check-generated:
 	$(PYTHON) scripts/gen_feedback_string.py
 	diff -u build/check/feedback_string.committed spice/feedback_string.spice
 
+# Verilator's lint of the model and the sequencer; any warning fails
+lint:
+	verilator --lint-only -Wall model/sarsen_rail_model.sv
+	verilator --lint-only -Wall rtl/sarsen_rail_seq.sv
+
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
@@ -39,7 +44,7 @@ signoff: rtl layout
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: deps rtl layout check-generated unit signoff
+test: deps rtl layout check-generated lint unit signoff
 
 # whole macro waking up at the typical corner, with its plot
 sim: deps rtl layout

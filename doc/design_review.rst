@@ -84,8 +84,8 @@ targets run on the schematic.
        at a W/L of 2 for about 0.1 V of saturation voltage.
      - Row ea_tail_margin, error amplifier bench at every corner: 61 mV at slow_cold, 71 mV at
        slow, 273 mV at tt. At the crossing of ss devices with low rppd (1.62 V, 105 C) it falls
-       to 11 mV, because the bias current goes as 1/R squared (doc/crossings.md, listed in
-       signoff/pending).
+       to 11 mV, because the bias current goes as 1/R squared (Crossings of the specification's
+       ranges, Misses; listed in signoff/pending).
    * - 7
      - Re-enabled to 1.0 V with the output still at 1.2 V, the regulator can only source, so the
        output stays 20% high for about 12 ms at 10 uA, and a slow crossing reaches the logic
@@ -98,7 +98,7 @@ targets run on the schematic.
        the output was within 2% of 1.0 V with pgood high 104.5 us after the second en. With
        10 uA the discharge first stopped when ov_ok rose near +4%, so pgood was asserted with the
        output 3.5% high. The sequencer now holds the discharge 32 cycles after ov_ok rises
-       (about 1.3 mA at 1 V), and pgood rose 236.5 us after en with the output 0.14% high. The
+       (about 1.1 mA at 1 V), and pgood rose 236.5 us after en with the output 0.14% high. The
        sequencer's bench repeats the case on the model (reenable_lower: pgood with 1.0031 V).
        The hysteresis is held by the pgood_uv_hysteresis and pgood_ov_hysteresis rows (case 12).
    * - 8

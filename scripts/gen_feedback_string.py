@@ -46,8 +46,8 @@ def netlist():
     lines += [
         "",
         "* fb tap switches",
-        f"* w={SWITCH_WIDTH} l={SWITCH_LENGTH} is under 6 kohm at slow, small against the 110 kohm",
-        "* string source, and adds only a few fF of junction to fb",
+        f"* w={SWITCH_WIDTH} l={SWITCH_LENGTH} is under 6 kohm at slow, small against the string's",
+        "* 97 kohm source at the 1.2 V tap, and adds only a few fF of junction to fb",
     ]
     for index, count in enumerate(FB_TAPS):
         lines.append(

@@ -12,7 +12,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", help="wakeup.dat written by tb/wakeup.sp")
     parser.add_argument("png", help="plot to write")
-    parser.add_argument("--title", default="sarsen-rail wake-up, schematic, tt, 1.2 V, 1.2 kohm")
+    parser.add_argument("--title", default="sarsen-rail wake-up, extracted core, tt, 1.2 V, 1.2 kohm")
     arguments = parser.parse_args(argv)
 
     try:

@@ -189,7 +189,7 @@ the extracted core, and the row is listed in signoff/pending.
 Woken to 1.2 V, then re-enabled at 1.0 V with 10 uA of load, the output discharge took the output
 from 1.18 V to about 1.036 V and stopped when the upper comparator released ov_ok near +4%. pgood
 was asserted 206 us after en with the output 3.5% high, and the 22.5 uA of load, minimum load and
-string brought it within 2.5% only after about 860 us. The discharge path takes about 1.3 mA at
+string brought it within 2.5% only after about 860 us. The discharge path takes about 1.1 mA at
 1 V (910 ohm, model bench at tt), not the 3 to 4 mA that the pass device's comment first claimed.
 Fix: the sequencer holds the discharge 32 cycles after ov_ok rises in SETTLE and leaves SETTLE only
 once the hold has run out. A 16-cycle hold left the output 1.5% high when pgood rose; with 32,
@@ -268,8 +268,8 @@ one edge more; the sag now starts just after an edge.
 The tail fault first put the amplifier's tail at one bias unit. In CI its loop runs at slow_cold
 and 1.0 V fell back to a transient operating point at 10 uA, the loop measurement refused them, and
 the row counted as not measured instead of failed, so the faults check failed. Three changes to the
-loop deck left the range of the design's 24 margins where it was (55.35 to 88.03 degrees), and the
-last one matched the one before it to 0.01 degree in every run, but none cured the one-unit case:
+loop deck left the range of the design's 24 margins where it was (55.35 to 88.03 degrees), but
+none cured the one-unit case:
 nodesets inside the sweep's range (the gate's had sat at its 10 mA level), ngspice's noopiter, and
 a series source in place of the inductor and capacitor break. Two units failed in the same way, and
 where the operating point fell back the loop gain made no sense. The fault is now three units,
