@@ -15,12 +15,11 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Input budgets
-# en and the status lines come from the vin domain through level-down stages and are synchronised
-# in two flip-flops, vsel is held still from before en rises, and rst_n is released while en is
-# low, where a register that leaves reset a cycle late is harmless (the state stays OFF and the
-# counters restart on the way out of it). None has a launch edge, so each may move right at the
-# clock (-min 0, which puts the whole tree latency on hold and removal), and 80% of the period
-# goes to the source.
+# en, vsel and the status lines are synchronised in two flip-flops (the status lines come from the
+# vin domain through level-down stages), and rst_n is released while en is low, where a register
+# that leaves reset a cycle late is harmless (the state stays OFF and the counters restart on the
+# way out of it). None has a launch edge, so each may move right at the clock (-min 0, which puts
+# the whole tree latency on hold and removal), and 80% of the period goes to the source.
 set inputs [delete_from_list [all_inputs] [get_ports clk]]
 set_input_delay -clock clk -max [expr {0.8 * $clk_period}] $inputs
 set_input_delay -clock clk -min 0 $inputs

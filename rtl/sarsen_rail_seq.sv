@@ -1,12 +1,10 @@
 `timescale 1ns / 1ps
 
-// Wake-up sequencer of the sarsen-rail regulator, clocked at 1 MHz on the core rail.
-// On en it starts the bias, waits for bias_ok, then walks the feedback tap up from 0.5 V
-// to the setting that vsel chose, one step at a time and only while the soft-mode current
-// cap is not holding. A re-enable onto a charged output discharges it in SETTLE until well
-// after the upper comparator clears. Soft mode ends once the window comparators agree, and pgood
-// then follows the window: it falls as soon as the synchronised window is lost and rises only
-// after 4 good cycles. en falling or a loss of bias returns the sequencer to OFF.
+// Wake-up sequencer of the sarsen-rail regulator, clocked at 1 MHz on the core rail. Once the
+// synchronised en is seen it starts the bias, then walks the feedback tap from 0.5 V up to the
+// setting that vsel chose, a step at a time and only while the soft-mode current cap is not
+// holding. Soft mode ends when the window comparators agree, after which pgood follows the
+// debounced window, and en falling or a loss of bias takes every state back to OFF.
 
 module sarsen_rail_seq (
     input  logic       clk,
@@ -40,8 +38,9 @@ module sarsen_rail_seq (
   localparam int TAP_CYCLES = 8;
   localparam int WINDOW_CYCLES = 4;
 
-  // ov_ok clears near +4%. The discharge takes about 1.3 mA at 1 V, so 32 more cycles bring the
-  // output down about 40 mV to the setting, where the loop holds it, and pgood never rises on an
+  // A re-enable to a lower setting finds the output above the window. ov_ok clears near +4%, and
+  // the discharge (910 ohm, about 1.1 mA at 1 V) is held 32 more cycles, which brings the output
+  // down about 35 mV to near the setting, where the loop holds it, so pgood never rises on an
   // output still 3.5% high.
   localparam int DISCHARGE_HOLD_CYCLES = 32;
 
@@ -53,20 +52,23 @@ module sarsen_rail_seq (
   logic [5:0] discharge_left;
 
   // Input synchronisers
-  logic [4:0] sync_meta, sync_out;
+  // vsel passes through the same two flip-flops as en, so the setting is taken from the copy of
+  // vsel that was sampled together with en and no raw input reaches the state logic.
+  logic [6:0] sync_meta, sync_out;
   logic       en_sync, bias_ok_sync, ilim_sync, uv_ok_sync, ov_ok_sync;
+  logic [1:0] vsel_sync;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       sync_meta <= '0;
       sync_out  <= '0;
     end else begin
-      sync_meta <= {en, bias_ok, ilim, uv_ok, ov_ok};
+      sync_meta <= {en, vsel, bias_ok, ilim, uv_ok, ov_ok};
       sync_out  <= sync_meta;
     end
   end
 
-  assign {en_sync, bias_ok_sync, ilim_sync, uv_ok_sync, ov_ok_sync} = sync_out;
+  assign {en_sync, vsel_sync, bias_ok_sync, ilim_sync, uv_ok_sync, ov_ok_sync} = sync_out;
 
   // Qualification counters
   // Each holds how many cycles in a row its line has had its level before this one.
@@ -109,7 +111,7 @@ module sarsen_rail_seq (
         tap_index_next = '0;
         if (en_sync) begin
           state_next   = BIAS;
-          setting_next = vsel == 2'b00 ? 3'd5 : (vsel == 2'b01 ? 3'd6 : 3'd7);
+          setting_next = vsel_sync == 2'b00 ? 3'd5 : (vsel_sync == 2'b01 ? 3'd6 : 3'd7);
         end
       end
 

@@ -285,15 +285,26 @@ module sarsen_rail_seq_tb;
            tap === 8'b0 && pgsel === 3'b0 && pgood === 1'b0;
   endfunction
 
+  // pgood sampled mid-cycle, counted while a case asks for it
+  bit count_pgood = 1'b0;
+  int pgood_high_samples = 0;
+  always @(negedge clk) begin
+    if (count_pgood && pgood !== 1'b0) pgood_high_samples++;
+  end
+
   // Edges, from the call, at which pgood is first low, the controls first off and dis first high.
+  // pgood_edges stays 0 unless pgood is high at the call, so that a check of it cannot pass on a
+  // pgood that was never there to fall.
   task automatic count_edges_to_off(output int pgood_edges, output int off_edges, output int dis_edges);
+    bit pgood_was_high;
+    pgood_was_high = pgood === 1'b1;
     pgood_edges = 0;
     off_edges = 0;
     dis_edges = 0;
     for (int edge_count = 1; edge_count <= 12; edge_count++) begin
       @(posedge clk);
       #1;
-      if (pgood_edges == 0 && pgood === 1'b0) pgood_edges = edge_count;
+      if (pgood_was_high && pgood_edges == 0 && pgood === 1'b0) pgood_edges = edge_count;
       if (off_edges == 0 && controls_off()) off_edges = edge_count;
       if (dis_edges == 0 && off_edges != 0 && dis === 1'b1) dis_edges = edge_count;
     end
@@ -412,20 +423,26 @@ module sarsen_rail_seq_tb;
     finish_case();
   endtask
 
+  // pgood is low through the ramp, so here it must stay low from en rising until well after en
+  // falls; its fall from high is timed in en_drop_in_on.
   task automatic case_en_drop_mid_ramp();
     int pgood_edges, off_edges, dis_edges;
     start_case("en_drop_mid_ramp");
     load_ohms = 1200.0;
     power_down(1'b1);
     raise_en(2'b10);
+    pgood_high_samples = 0;
+    count_pgood = 1'b1;
     wait_for_tap(8'b0000_1000, WAKE_TIMEOUT_CYCLES);
     wait_cycles(3);
     en = 1'b0;
     count_edges_to_off(pgood_edges, off_edges, dis_edges);
-    expect_that(pgood_edges != 0 && pgood_edges <= SYNC_EDGES, $sformatf("pgood low only after %0d edges", pgood_edges));
+    count_pgood = 1'b0;
+    expect_that(pgood_high_samples == 0, $sformatf("pgood high on %0d cycles of the ramp and the drop", pgood_high_samples));
     expect_that(off_edges != 0 && off_edges <= EN_OFF_EDGES, $sformatf("controls off only after %0d edges", off_edges));
     expect_that(dis_edges != 0 && dis_edges <= EN_OFF_EDGES + 1, $sformatf("dis high only after %0d edges", dis_edges));
-    note($sformatf("off %0d and dis %0d edges after en fell at %.3f V", off_edges, dis_edges, vout));
+    note($sformatf("pgood high on %0d cycles, off %0d and dis %0d edges after en fell at %.3f V",
+                   pgood_high_samples, off_edges, dis_edges, vout));
     wait_cycles(20);
     raise_en(2'b10);
     expect_clean_wake($realtime, "after en rose again", WAKE_TIMEOUT_CYCLES, 1'b0);
@@ -716,8 +733,10 @@ module sarsen_rail_seq_tb;
   // Woken to 1.2 V at a light load, en low for 20 us, then re-enabled to 1.0 V with the output
   // still high. Once the 1.0 V tap has been held for its 8 cycles the sequencer is in SETTLE, and
   // from the edge after that the discharge must be on while the output is above the window.
+  // dis is high throughout OFF, so only dis with the pass device on counts as the discharge of
+  // SETTLE, and it must have ended by the time pgood rises.
   task automatic case_reenable_lower();
-    int cycles, dis_cycles, dis_breaches, tap_cycles;
+    int cycles, dis_cycles, dis_breaches, tap_cycles, last_dis_cycle;
     real reenable_ns, volts_at_reenable;
     start_case("reenable_lower");
     ensure_on(2'b10, 100e3);
@@ -733,16 +752,22 @@ module sarsen_rail_seq_tb;
     dis_cycles = 0;
     dis_breaches = 0;
     tap_cycles = 0;
+    last_dis_cycle = 0;
     while (pgood !== 1'b1 && cycles < 2 * WAKE_TIMEOUT_CYCLES) begin
       @(negedge clk);
       cycles++;
       if (tap === setting_tap(0)) tap_cycles++;
-      if (dis === 1'b1) dis_cycles++;
+      if (dis === 1'b1 && pass_en === 1'b1) begin
+        dis_cycles++;
+        last_dis_cycle = cycles;
+      end
       if (tap_cycles > 9 && pgood !== 1'b1 && vout > setting * (1.0 + WINDOW_PCT / 100.0) && dis !== 1'b1) dis_breaches++;
     end
-    expect_that(dis_cycles > 0, "dis never asserted after the re-enable");
+    expect_that(dis_cycles > 0, "dis never asserted with the pass device on after the re-enable");
     expect_that(dis_breaches == 0, $sformatf("dis low on %0d cycles in SETTLE with the output above the window", dis_breaches));
-    note($sformatf("%.3f V at the re-enable, dis on %0d cycles", volts_at_reenable, dis_cycles));
+    expect_that(pgood !== 1'b1 || dis === 1'b0, "dis still high when pgood rose");
+    note($sformatf("%.3f V at the re-enable, dis on %0d cycles in SETTLE, last seen %0d cycles before pgood",
+                   volts_at_reenable, dis_cycles, cycles - last_dis_cycle));
     expect_clean_wake(reenable_ns, "after the re-enable", WAKE_TIMEOUT_CYCLES, 1'b0);
     finish_case();
   endtask

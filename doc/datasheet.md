@@ -25,7 +25,7 @@ figures come from `make model` (the model bench at tt) and `make datasheet`.
 | clk | input | 1 MHz on vcore | sequencer clock |
 | rst_n | input | vcore | asynchronous reset, active low, held low until vcore is up |
 | en | input | vcore | enable, synchronised inside |
-| vsel[1:0] | input | vcore | 00 gives 1.0 V, 01 gives 1.1 V, 10 and 11 give 1.2 V, sampled when en rises |
+| vsel[1:0] | input | vcore | 00 gives 1.0 V, 01 gives 1.1 V, 10 and 11 give 1.2 V, synchronised with en and sampled when en rises |
 | vout | output | 1.0 to 1.2 V | regulated output, 10 uA to 10 mA, 1 uF to vss off chip |
 | pgood | output | vcore | high while the output is within about 5% of its setting |
 
@@ -54,6 +54,11 @@ estimate, 4.24 uW at 1 MHz with the typical Liberty (1.2 V, 25 C), about 3.5 uA 
 estimate).
 
 ## Start-up
+
+vsel passes through the same two-flip-flop synchroniser as en, and the setting is taken from its
+synchronised copy in the cycle that the synchronised en is first seen high. vsel must be stable
+from before en rises until en falls. A change while en is high is not followed, and one close to
+the rising edge of en can mix the old and new bits.
 
 On en the sequencer starts the bias, waits for bias_ok to hold for 16 cycles, then walks the
 feedback tap from 0.5 V up to the setting in 0.1 V steps of at least 8 cycles, each taken only
