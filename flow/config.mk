@@ -26,10 +26,14 @@ export CORE_AREA = 20 20 125 125
 export PLACE_DENSITY = 0.55
 
 # Clock tree
-# Liberty's fanout limit of 8 holds on the tree too.
+# Liberty's fanout limit of 8 holds on the tree too. The 59 registers take 16 leaf buffers, and
+# with buffers only every 100 um the root drove all 16, so the tree is buffered every 50 um.
+# The clock runs in every state, OFF included, and at 1 MHz the two smallest buffers serve, so
+# the tree is built from them alone to keep its power down.
 export CTS_CLUSTER_SIZE = 8
 export CTS_CLUSTER_DIAMETER = 60
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
+export CTS_BUF_LIST = sg13g2_buf_1 sg13g2_buf_2
 
 # Routing
 # The platform's tracks miss the cells' grid.

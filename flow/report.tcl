@@ -51,3 +51,18 @@ foreach inst [$block getInsts] {
   if {[[$inst getMaster] getType] ne "CORE_SPACER"} { incr cells }
 }
 puts "cell_count $cells"
+
+# Power in OFF
+# In OFF only the clock runs, so every input is held (rst_n high, the rest low). OpenSTA carries
+# that through the logic and the registers, and the count below must show that nothing but the
+# clock toggles.
+puts "power in OFF"
+set_power_activity -input -activity 0 -duty 0
+set_power_activity -input_ports [get_ports rst_n] -activity 0 -duty 1
+report_power -digits 6
+set active 0
+foreach pin [get_pins -hierarchical *] {
+  set activity [get_property $pin activity]
+  if {[lindex $activity 2] ne "clock" && [lindex $activity 0] > 0} { incr active }
+}
+puts "off_active_pins $active"

@@ -8,6 +8,11 @@ from pathlib import Path
 
 CORNERS = ("slow", "fast")
 DERATES = {"-early": 0.95, "-late": 1.05}
+ELECTRICAL_KINDS = ("slew", "cap", "fanout")
+
+# report.tcl's second power table, with the activity of OFF, follows this line.
+OFF_MARKER = r"^power in OFF\s*$"
+POWER_TOTAL = r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+[\d.]+%\s*$"
 
 
 class ReportError(Exception):
@@ -56,8 +61,26 @@ def route_violations(log, drc):
     return final
 
 
+def power_total(text, where):
+    """Total and leakage of one report_power table, in watts."""
+    internal, switching, leakage, total = (number(value, where) for value in only(POWER_TOTAL, text, where))
+    if total <= 0 or leakage <= 0:
+        raise ReportError(f"{where}: total power {total} W, leakage {leakage} W")
+    if abs(internal + switching + leakage - total) > 1e-3 * total:
+        raise ReportError(f"{where}: the power table's columns do not add up to its total {total} W")
+    return total, leakage
+
+
+def library_volts(library, where):
+    """Supply voltage in a kit Liberty's name, such as 1.08 in sg13g2_stdcell_slow_1p08V_125C.lib."""
+    found = re.findall(r"_(\d+)p(\d+)V(?=_)", library)
+    if len(found) != 1:
+        raise ReportError(f"{where}: no supply voltage in the library name {library}")
+    return number(".".join(found[0]), where)
+
+
 def corner_figures(text, corner):
-    """Slack, power, core and cells from one corner's report of the final layout."""
+    """Slack, power, power in OFF, core and cells from one corner's report of the final layout."""
     where = f"{corner} report"
 
     # Tool complaints
@@ -68,32 +91,42 @@ def corner_figures(text, corner):
     library = only(r"^library (\S+)\s*$", text, where)
     if f"_{corner}_" not in library:
         raise ReportError(f"{where}: library {library} is not the {corner} corner's")
+    volts = library_volts(library, where)
 
     derates = dict(re.findall(r"^set_timing_derate (-early|-late) (\S+)\s*$", text, re.MULTILINE))
     for side, expected in DERATES.items():
         if side not in derates or abs(number(derates[side], where) - expected) > 1e-9:
             raise ReportError(f"{where}: derate {side} is not {expected}")
 
-    setup = number(only(r"^worst slack max (\S+)\s*$", text, where), where)
-    hold = number(only(r"^worst slack min (\S+)\s*$", text, where), where)
+    # Default activity ahead of the marker, OFF after it
+    parts = re.split(OFF_MARKER, text, flags=re.MULTILINE)
+    if len(parts) != 2:
+        raise ReportError(f"{where}: {len(parts) - 1} lines mark the power in OFF, expected exactly 1")
+    default, off = parts
 
-    # Power table's total, in watts
-    total = only(r"^Total(?:\s+\S+){3}\s+(\S+)\s+[\d.]+%\s*$", text, where)
-    power = number(total, where) * 1e6
-    if power <= 0:
-        raise ReportError(f"{where}: total power {total} W")
+    setup = number(only(r"^worst slack max (\S+)\s*$", default, where), where)
+    hold = number(only(r"^worst slack min (\S+)\s*$", default, where), where)
+    power, _ = power_total(default, where)
+    off_power, off_leakage = power_total(off, f"{where}, power in OFF")
+    active = int(only(r"^off_active_pins (\d+)\s*$", off, f"{where}, power in OFF"))
+    if active != 0:
+        raise ReportError(f"{where}: {active} pins besides the clock's toggle in OFF")
 
-    electrical = sum(
-        int(only(rf"^max {kind} violation count (\d+)\s*$", text, where)) for kind in ("slew", "cap", "fanout")
-    )
+    electrical = {
+        kind: int(only(rf"^max {kind} violation count (\d+)\s*$", default, where)) for kind in ELECTRICAL_KINDS
+    }
 
-    width, height = only(r"^core_um (\S+) (\S+)\s*$", text, where)
-    cells = int(only(r"^cell_count (\d+)\s*$", text, where))
+    width, height = only(r"^core_um (\S+) (\S+)\s*$", default, where)
+    cells = int(only(r"^cell_count (\d+)\s*$", default, where))
     return {
         "setup": setup,
         "hold": hold,
-        "power": power,
-        "electrical": electrical,
+        "power": power * 1e6,
+        "off_power": off_power * 1e6,
+        "off_current": off_power / volts * 1e6,
+        "off_leakage_current": off_leakage / volts * 1e6,
+        "volts": volts,
+        "electrical": sum(electrical.values()),
         "core_area": number(width, where) * number(height, where),
         "cells": cells,
     }
@@ -115,12 +148,23 @@ def figures(route_log, route_drc, reports, typical):
     for corner, found in corners.items():
         lines.append(f"setup_slack_ns_{corner} = {found['setup']:.4f}")
         lines.append(f"hold_slack_ns_{corner} = {found['hold']:.4f}")
-    lines.append(f"electrical_violations = {max(found['electrical'] for found in corners.values())}")
+    lines.append(f"electrical_violations = {sum(found['electrical'] for found in corners.values())}")
+    for corner, found in corners.items():
+        lines.append(f"electrical_violations_{corner} = {found['electrical']}")
 
     # Datasheet power at the typical corner (1.2 V, 25 C)
     lines.append(f"power_uw = {typ['power']:.4f}")
     for corner, found in corners.items():
         lines.append(f"power_uw_{corner} = {found['power']:.4f}")
+
+    # vcore current in OFF at the slow Liberty (1.08 V, 125 C), clock running and all else still,
+    # with the other two beside it
+    slow = corners["slow"]
+    lines.append(f"off_current_ua = {slow['off_current']:.4f}")
+    lines.append(f"off_leakage_ua = {slow['off_leakage_current']:.4f}")
+    lines.append(f"off_power_uw = {slow['off_power']:.4f}")
+    lines.append(f"off_current_ua_fast = {corners['fast']['off_current']:.4f}")
+    lines.append(f"off_current_ua_typ = {typ['off_current']:.4f}")
     lines.append(f"cell_count = {typ['cells']}")
     lines.append(f"core_area_um2 = {typ['core_area']:.1f}")
     return lines

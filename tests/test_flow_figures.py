@@ -21,6 +21,22 @@ def with_slack(text, setup, hold):
     return re.sub(r"^worst slack min .*$", f"worst slack min {hold}", text, flags=re.MULTILINE)
 
 
+def with_counts(text, slew, cap, fanout):
+    for kind, count in (("slew", slew), ("cap", cap), ("fanout", fanout)):
+        text = re.sub(rf"^max {kind} violation count .*$", f"max {kind} violation count {count}", text, flags=re.MULTILINE)
+    return text
+
+
+def with_off_total(text, total_w):
+    """The OFF table's total set to total_w, with its internal power taking up the difference."""
+    head, off = text.split("power in OFF\n")
+    line = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+.*$", off, re.MULTILINE)
+    switching, leakage = float(line.group(2)), float(line.group(3))
+    internal = total_w - switching - leakage
+    new = f"Total                {internal:.6e} {switching:.6e} {leakage:.6e} {total_w:.6e} 100.0%"
+    return head + "power in OFF\n" + off.replace(line.group(0), new)
+
+
 def parsed(lines):
     return dict(line.split(" = ") for line in lines)
 
@@ -62,6 +78,93 @@ def test_negative_slack_keeps_its_sign():
     figures = run(fast=with_slack(case("flow_final_fast.rpt"), "-3.2500", "-0.0420"))
     assert float(figures["setup_slack_ns"]) == pytest.approx(-3.25, abs=1e-4)
     assert float(figures["hold_slack_ns"]) == pytest.approx(-0.042, abs=1e-4)
+
+
+def test_off_current_known_answer():
+    found = flow_figures.corner_figures(case("flow_final_slow.rpt"), "slow")
+    assert found["volts"] == pytest.approx(1.08, abs=1e-12)
+    assert found["off_power"] == pytest.approx(4.654471, rel=1e-6)
+    assert found["off_current"] == pytest.approx(4.654471 / 1.08, rel=1e-6)
+    assert found["off_leakage_current"] == pytest.approx(0.3710041 / 1.08, rel=1e-6)
+    figures = run()
+    assert float(figures["off_current_ua"]) == pytest.approx(4.3097, abs=1e-4)
+    assert float(figures["off_leakage_ua"]) == pytest.approx(0.3435, abs=1e-4)
+    assert float(figures["off_power_uw"]) == pytest.approx(4.6545, abs=1e-4)
+    assert float(figures["off_current_ua_fast"]) == pytest.approx(5.1562, abs=1e-4)
+    assert float(figures["off_current_ua_typ"]) == pytest.approx(4.5433, abs=1e-4)
+
+
+def test_off_power_apart_from_the_default_table():
+    found = flow_figures.corner_figures(case("flow_final_fast.rpt"), "fast")
+    assert found["power"] == pytest.approx(5.477636, rel=1e-6)
+    assert found["off_power"] == pytest.approx(6.806198, rel=1e-6)
+    assert found["off_current"] == pytest.approx(6.806198 / 1.32, rel=1e-6)
+
+
+@pytest.mark.parametrize("library, volts", [
+    ("sg13g2_stdcell_slow_1p08V_125C.lib", 1.08),
+    ("sg13g2_stdcell_typ_1p20V_25C.lib", 1.2),
+    ("sg13g2_stdcell_fast_1p32V_m40C.lib", 1.32),
+])
+def test_volts_from_the_library_name(library, volts):
+    assert flow_figures.library_volts(library, "test") == pytest.approx(volts, abs=1e-12)
+
+
+@pytest.mark.parametrize("library", ["nokit_slow.lib", "nokit_slow_1p08V_1p32V_125C.lib"])
+def test_library_name_without_one_voltage_fails(library):
+    with pytest.raises(flow_figures.ReportError):
+        flow_figures.library_volts(library, "test")
+
+
+# The OFF current is the slow corner's, whichever corner draws more
+@pytest.mark.parametrize("slow_w, fast_w", [(2.0e-06, 9.0e-06), (9.0e-06, 2.0e-06)])
+def test_off_current_from_the_slow_corner(slow_w, fast_w):
+    figures = run(
+        slow=with_off_total(case("flow_final_slow.rpt"), slow_w),
+        fast=with_off_total(case("flow_final_fast.rpt"), fast_w),
+    )
+    assert float(figures["off_current_ua"]) == pytest.approx(slow_w * 1e6 / 1.08, abs=1e-4)
+    assert float(figures["off_power_uw"]) == pytest.approx(slow_w * 1e6, abs=1e-4)
+
+
+# Electrical violations, every kind at both corners summed
+
+@pytest.mark.parametrize("slow_counts, fast_counts, total", [
+    ((2, 0, 0), (0, 1, 4), 7),
+    ((0, 1, 4), (2, 0, 0), 7),
+    ((0, 0, 0), (0, 0, 1), 1),
+    ((0, 3, 0), (0, 0, 0), 3),
+])
+def test_electrical_violations_summed(slow_counts, fast_counts, total):
+    figures = run(
+        slow=with_counts(case("flow_final_slow.rpt"), *slow_counts),
+        fast=with_counts(case("flow_final_fast.rpt"), *fast_counts),
+    )
+    assert figures["electrical_violations"] == str(total)
+    assert figures["electrical_violations_slow"] == str(sum(slow_counts))
+    assert figures["electrical_violations_fast"] == str(sum(fast_counts))
+
+
+def test_electrical_violations_clean():
+    assert run()["electrical_violations"] == "0"
+
+
+@pytest.mark.parametrize("kind", ["slew", "cap", "fanout"])
+@pytest.mark.parametrize("corner", ["slow", "fast"])
+def test_electrical_count_missing_fails(kind, corner):
+    text = case(f"flow_final_{corner}.rpt")
+    line = f"max {kind} violation count 0\n"
+    assert line in text
+    with pytest.raises(flow_figures.ReportError):
+        run(**{corner: text.replace(line, "")})
+
+
+@pytest.mark.parametrize("new", ["max slew violation count two", "max slew violation count -1",
+                                 "max slew violation count 1.5", "max slew violation count 0\nmax slew violation count 0"])
+def test_electrical_count_garbled_fails(new):
+    text = case("flow_final_slow.rpt").replace("max slew violation count 0", new)
+    with pytest.raises(flow_figures.ReportError):
+        flow_figures.corner_figures(text, "slow")
 
 
 def test_route_violations_counted():
@@ -122,6 +225,28 @@ def test_garbled_corner_report_fails(old, new):
     assert old in text
     with pytest.raises(flow_figures.ReportError):
         flow_figures.corner_figures(text.replace(old, new), "slow")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("power in OFF\n", ""),
+    ("power in OFF\n", "power in OFF\npower in OFF\n"),
+    ("Total                3.760145e-06", "Total                3.76x145e-06"),
+    ("3.760145e-06 5.233208e-07 3.710041e-07 4.654471e-06", "3.760145e-06 5.233208e-07 3.710041e-07 9.308942e-06"),
+    ("3.760145e-06 5.233208e-07 3.710041e-07 4.654471e-06", "3.760145e-06 5.233208e-07 0.000000e+00 4.654471e-06"),
+    ("off_active_pins 0", "off_active_pins 3"),
+    ("off_active_pins 0\n", ""),
+])
+def test_garbled_off_section_fails(old, new):
+    text = case("flow_final_slow.rpt")
+    assert old in text
+    with pytest.raises(flow_figures.ReportError):
+        flow_figures.corner_figures(text.replace(old, new), "slow")
+
+
+def test_off_section_cut_off_fails():
+    text = case("flow_final_slow.rpt")
+    with pytest.raises(flow_figures.ReportError):
+        flow_figures.corner_figures(text[:text.index("power in OFF")], "slow")
 
 
 def test_corner_reports_of_different_layouts_fail():

@@ -45,13 +45,21 @@ Extracted core, worst over the four corners unless a condition is named.
 | Ground current | no load, vin and vcore | 33.0 uA | | 80 uA (tt) |
 | Output noise (.noise estimate) | 10 Hz to 100 kHz, 10 mA, reference excluded | 62.4 uV | 74.9 uV (slow) | 100 uV (stretch) |
 | Power-down current | en low, fast, 105 C, vin and vcore | | 0.36 uA | 2 uA (stretch) |
+| Power-down current with the sequencer | as above, plus the sequencer in OFF (flow, slow Liberty) | | 3.69 uA | 2 uA (stretch), exceeded |
 | Power-good trips | 10 mismatch samples, every setting | -5.93 to -4.05%, 3.97 to 5.91% | -6.13 to -3.95%, 3.87 to 6.07% | 5% +- 1.5% |
 | Soft-mode current cap | pass current, 30 mismatch samples | 22.0 to 30.5 mA | 37.9 mA (fast) | 50 mA |
 
-The power-down current counts the analog supplies only. The sequencer's own power is the flow's
-estimate, 4.24 uW at 1 MHz with the typical Liberty (1.2 V, 25 C), about 3.5 uA from vcore, and
-3.62 uW at slow and 5.30 uW at fast (`make flow`, OpenSTA's default activity, so an upper
-estimate).
+The power-down row counts the analog supplies only (0.365 uA in the CI run on commit 257e2d5),
+since the sequencer runs in d_cosim and draws no current there. With en low the sequencer sits in OFF with its clock
+still running, and the flow's power analysis of the routed layout with that activity (every input
+held, only the clock toggling) gives 3.59 uW at the slow Liberty (1.08 V, 125 C), which is
+3.33 uA from vcore at 1.08 V (`signoff sim signoff/sarsen_rail.toml flow --corner tt`, figure
+off_current_ua). The macro's total with en low is therefore about 3.69 uA, over the 2 uA stretch
+limit. Nearly all of the sequencer's share is its clock (the registers' clock pins and the tree),
+and gating the clock in OFF will remove most of it in later work. The fast Liberty (1.32 V,
+-40 C) gives the sequencer 3.93 uA. With OpenSTA's default activity the flow estimates the
+running sequencer at 4.67 uW with the typical Liberty (1.2 V, 25 C), and at 3.98 uW at slow and
+5.83 uW at fast, an upper estimate since the sequencer idles far below that activity.
 
 ## Start-up
 
@@ -156,5 +164,7 @@ current (signoff/pending holds the flag's misses at slow).
 
 The sequencer (rtl/sarsen_rail_seq.sv) goes through the kit's stock OpenROAD flow on
 sg13g2_stdcell with a 1 MHz clock, timed at the slow and fast Liberty with a 5% derate
-(`make flow`, flow/README.md): 335 cells in a 10,680 um2 core, no routing violation, a worst
-setup slack of 197.5 ns (slow) and a worst hold slack of 0.101 ns (fast).
+(`make flow`, described in Sequencer flow). In the flow run that gave the power-down figure it
+has 352 cells in a 10,680 um2 core, no routing violation, no slew, capacitance or fanout
+violation at either corner, a worst setup slack of 198.09 ns (slow) and a worst hold slack of
+0.095 ns (fast).

@@ -276,3 +276,13 @@ where the operating point fell back the loop gain made no sense. The fault is no
 whose loop runs converged at every corner and load and missed the row in 12 of 24 runs. The model
 bench's soft-mode search, a fresh operating point at each load, fell back as well with the fault
 planted, so it now runs as two dc sweeps.
+
+## Flow: clock root over its fanout limit
+
+With vsel taken through the synchroniser the sequencer has 59 registers. The clock tree builder
+then made 16 leaf buffers and, with buffers only every 100 um, drove all of them from the root
+buffer, whose fanout of 16 broke Liberty's limit of 8 at both corners (electrical_violations 2,
+which no row bounded yet). Fix: buffers every 50 um, which puts a level between the root and the
+leaves, and a tree of sg13g2_buf_1 and sg13g2_buf_2 only, since the extra level with the
+default sg13g2_buf_4 and sg13g2_buf_8 raised the sequencer's current in OFF at the slow Liberty
+to 4.31 uA, against 3.33 uA with the small buffers (flow runs on this RTL).

@@ -7,11 +7,11 @@ layout (6_final.odb with the flow's extracted 6_final.spef) in one OpenROAD sess
 Liberty corner, and prints its figures. The d_cosim wrapper is not part of the layout.
 
 The clock is 1 MHz (1000 ns) with 0.1 ns of uncertainty and a 5% derate, early and late, on every
-cell and net delay. Inputs have no launch edge, since en and the status lines are asynchronous
-and synchronised in two flip-flops, vsel is held still ahead of en and rst_n is released while
-en is low. Each input may therefore move right at the clock edge (`-min 0`), which puts the whole
-clock tree latency on hold and removal, and the flow adds delay cells to cover it. The source
-keeps 80% of the period and every output must settle 20% of the period before the next edge.
+cell and net delay. Inputs have no launch edge, since en, vsel and the status lines are
+asynchronous and synchronised in two flip-flops, and rst_n is released while en is low. Each
+input may therefore move right at the clock edge (`-min 0`), which puts the whole clock tree
+latency on hold and removal, and the flow adds delay cells to cover it. The source keeps 80% of
+the period and every output must settle 20% of the period before the next edge.
 
 ## Settings
 
@@ -21,7 +21,9 @@ keeps 80% of the period and every output must settle 20% of the period before th
 | HOLD_SLACK_MARGIN | 0.1 ns | hold is repaired beyond zero, so the final extraction keeps it positive |
 | DIE_AREA, CORE_AREA | 145 um square, core from 20 to 125 um | the power ring on TopMetal1 and TopMetal2 needs the 20 um margin and a core of at least 100 um |
 | PLACE_DENSITY | 0.55 | about half of the core holds cells |
-| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 binds the clock tree too |
+| CTS_CLUSTER_SIZE | 8 | Liberty's fanout limit of 8 binds the clock tree too |
+| CTS_BUF_DISTANCE | 50 um | the 59 registers take 16 leaf buffers, and at 100 um the root buffer drove all 16 |
+| CTS_BUF_LIST | sg13g2_buf_1, sg13g2_buf_2 | the clock runs in OFF too, and at 1 MHz the two smallest buffers serve, drawing less than the default sg13g2_buf_4 and sg13g2_buf_8 |
 | MAKE_TRACKS | 0.48 um in x, 0.42 um in y on Metal1 to Metal5 | the platform's own tracks miss the cells' grid |
 | FASTROUTE_TCL | layer adjustment 0.3 | global routing leaves 30% of each layer free, which eases detailed routing on the new tracks |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | decap cells are left out of the fill |
@@ -40,8 +42,9 @@ LEF58 enclosure rules of the cut layers, as its log warns).
 |---|---|
 | route_violations | the last count of detailed routing in 5_2_route.log, which must match the entries of 5_route_drc.rpt |
 | setup_slack_ns, hold_slack_ns | the worst of the slow and fast sessions, each with its own Liberty only and the derate of the SDC |
-| electrical_violations | slew, capacitance and fanout limits, the worse corner |
+| electrical_violations | max slew, max capacitance and max fanout violations, summed over the three kinds and the slow and fast corners (row logic_electrical, at most 0) |
 | power_uw | report_power at the typical Liberty (1.2 V, 25 C), with OpenSTA's default activity |
+| off_current_ua | vcore current in OFF, report_power at the slow Liberty (1.08 V, 125 C) with only the clock toggling, over 1.08 V |
 | cell_count, core_area_um2 | the final layout without filler cells |
 
 The default activity toggles the clock every cycle and every other input at a tenth of the clock
@@ -49,26 +52,56 @@ rate. The sequencer idles far below that, so power_uw is an upper estimate. The 
 figures (power_uw_slow, power_uw_fast) are printed too. All corners share the flow's one
 extraction, which has a single set of RC rules.
 
+off_current_ua has no row, since no limit of its own bounds it, and is printed only. Beside it
+come its leakage part (off_leakage_ua), the power it comes from (off_power_uw), and the same
+current at the fast and typical Liberty over their own voltages (off_current_ua_fast at 1.32 V,
+off_current_ua_typ at 1.2 V).
+
 ## Results
 
-One run of `make flow` (`bash flow/run.sh`) on this tree's RTL took 94 s on two threads.
+One run of `signoff sim signoff/sarsen_rail.toml flow --corner tt` (which runs `bash flow/run.sh`)
+on this tree's RTL took about 2 minutes on two threads. Every figure is the flow's, on its routed
+layout and its own extraction.
 
 | Figure | Value |
 |---|---|
 | route_violations | 0 |
-| setup_slack_ns | 197.51 (slow; 198.88 at fast) |
-| hold_slack_ns | 0.101 (fast; 0.379 at slow) |
-| electrical_violations | 0 |
-| power_uw | 4.24 (3.62 at slow, 5.30 at fast) |
-| cell_count | 335 |
+| setup_slack_ns | 198.09 (slow; 199.13 at fast) |
+| hold_slack_ns | 0.095 (fast; 0.364 at slow) |
+| electrical_violations | 0 (0 at slow, 0 at fast) |
+| power_uw | 4.67 (3.98 at slow, 5.83 at fast) |
+| off_current_ua | 3.33 (3.59 uW at 1.08 V, leakage 0.29 uA; 3.47 uA at typical, 3.93 uA at fast) |
+| cell_count | 352 |
 | core_area_um2 | 10,680 (104.64 by 102.06 um) |
 
 Setup slack is set by the port budgets, since no register-to-register path comes near the
-period. The flow inserts about 30 hold buffers (sg13g2_dlygate4sd3_1) after the clock tree (29 in
+period. The flow inserts about 30 hold buffers (sg13g2_dlygate4sd3_1) after the clock tree (32 in
 the run above), most of them on the input paths and some between the two synchroniser stages,
 where they take well under a nanosecond of the cycle that a metastable first stage has to
 resolve.
 
+## Power in OFF
+
+The power-down row of the macro (powerdown_current) counts the analog supplies only, since the
+sequencer runs in d_cosim and draws no current there. The sequencer's own share comes from the
+flow. In OFF the clock keeps running at 1 MHz while every input is held (rst_n high, the others
+low), so report.tcl reports the power a second time with that activity. OpenSTA carries the held
+inputs through the logic and the registers, and the session counts the pins other than the
+clock's that still toggle, which must be none. The registers then draw only the internal power of
+their clock pins, and the tree its own switching. We take the slow Liberty (1.08 V, 125 C), where
+the leakage is highest, and divide its power by 1.08 V.
+
+In the run above the sequencer draws 3.33 uA from vcore in OFF. Of its 3.59 uW, the registers'
+clock pins take 2.55 uW, the clock tree's buffers and wires 0.73 uW and leakage 0.32 uW, so the
+clock is nearly all of it. The analog power-down figure is 0.365 uA (fast, 105 C, from the CI run on commit 257e2d5,
+with the core extracted), so the whole macro draws about 3.69 uA with en low. That exceeds the
+2 uA stretch limit of powerdown_current. The two figures come from different corners, since the
+flow has no Liberty at fast and 105 C, and the fast Liberty (1.32 V, -40 C) gives the sequencer
+3.93 uA. Gating the clock in OFF is what removes most of it, and comes with later work.
+
+## Checks on the reports
+
 scripts/flow_figures.py reads the reports and fails on a missing report, a line it cannot read,
-a tool warning or error in a corner session, an unconstrained endpoint, a wrong derate, or a
-report of another Liberty than its corner's.
+a tool warning or error in a corner session, an unconstrained endpoint, a wrong derate, a report
+of another Liberty than its corner's or one whose name gives no voltage, a missing electrical
+count, a missing or garbled power table in OFF, or any pin besides the clock's toggling in OFF.
