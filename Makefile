@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl string layout check-generated unit signoff test sim model logic flow datasheet review review-vin-late review-sink review-reenable crossings clean
+.PHONY: all deps rtl string layout check-generated unit signoff test sim model model-parameters logic flow datasheet review review-vin-late review-sink review-reenable crossings clean
 
 all: rtl string
 
@@ -50,6 +50,15 @@ sim: deps rtl layout
 model: deps rtl layout
 	signoff sim signoff/sarsen_rail.toml model --corner tt --out build/model
 
+# The model's typical parameters for the sequencer's bench and the datasheet, written by the model
+# bench at tt. A stale committed copy fails the bench's drift row, so its status is not the gate
+# here; the fresh file must exist.
+MODEL_RUN := build/model/spec/model/tt
+model-parameters: rtl layout
+	signoff sim signoff/sarsen_rail.toml model --corner tt --out build/model || true
+	test -s $(MODEL_RUN)/sarsen_rail_model_tt.svh
+	cp $(MODEL_RUN)/sarsen_rail_model_tt.svh model/sarsen_rail_model_tt.svh
+
 # the sequencer's bench around the model and its reset test, and its place and route
 logic:
 	bash scripts/logic_bench.sh
@@ -60,7 +69,7 @@ flow:
 # datasheet curves from the model bench at tt and the model's wake-up with the sequencer
 datasheet: model
 	mkdir -p build/datasheet
-	iverilog -g2012 -Wall -o build/datasheet/wakeup.vvp tb/model/model_wakeup_tb.sv model/sarsen_rail_model.sv rtl/sarsen_rail_seq.sv
+	iverilog -g2012 -Wall -I model -o build/datasheet/wakeup.vvp tb/model/model_wakeup_tb.sv model/sarsen_rail_model.sv rtl/sarsen_rail_seq.sv
 	cd build/datasheet && for setting in 0 1 2; do vvp -n wakeup.vvp +setting=$$setting || exit 1; done
 	$(PYTHON) scripts/plot_datasheet.py build/model/spec/model/tt build/datasheet --out doc
 

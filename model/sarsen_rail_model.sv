@@ -6,49 +6,56 @@
 // gate pole, the pass device, and the output capacitor with its ESR and load. Every node is
 // integrated implicitly on a fixed step, so a step of a few ns is stable at every load.
 
-// The defaults are the typical corner's, as the model bench printed them at tt on the extracted
-// core; the bench passes its own values at every run.
+// The defaults are a copy of the typical corner's in model/sarsen_rail_model_tt.svh, which the
+// model bench writes; the benches pass that file or their own values, never the defaults.
 module sarsen_rail_model #(
     parameter real STEP_NS = 5.0,
 
     // reference, string and output network
     parameter real VREF = 0.5,
-    parameter real C_OUT = 1e-6,
+    parameter real C_OUT = 1.0e-6,
     parameter real ESR = 0.0,
-    parameter real R_STRING = 3.9826e5,
-    parameter real I_MIN_LOAD = 1.214e-5,
-    parameter real R_DISCHARGE = 910.46,
+    parameter real R_STRING = 398265,
+    parameter real I_MIN_LOAD = 1.21401e-05,
+    parameter real R_DISCHARGE = 910.464,
     parameter string TAP_RATIOS = "0.999727 0.833319 0.71589 0.624979 0.556797 0.49998 0.454526 0.416648",
-    parameter real FB_POLE_HZ = 1.8456e6,
+    parameter real FB_POLE_HZ = 1.84555e+06,
 
     // error amplifier
-    parameter real I_TAIL = 8.0174e-6,
-    parameter real GM_PAIR = 4.513e-5,
-    parameter real GM_MIRROR = 6.0939e-5,
-    parameter real C_MIRROR = 1.1081e-11,
-    parameter real C_FB = 1.0006e-11,
-    parameter real C_AMP_OUT = 7.3533e-14,
-    parameter real AMP_OUT_HEADROOM = 0.47349,
+    parameter real I_TAIL = 8.01741e-06,
+    parameter real GM_PAIR = 4.51298e-05,
+    parameter real GM_MIRROR = 6.09392e-05,
+    parameter real C_MIRROR = 1.10809e-11,
+    parameter real C_FB = 1.00063e-11,
+    parameter real C_AMP_OUT = 7.35334e-14,
+    parameter real AMP_OUT_HEADROOM = 0.48059,
 
-    // Operating points of the closed loop at 1.2 V, one per load, each "pass current (A),
-    // amplifier output (V), amplifier input fb - vref (V), gate pole (Hz)", rows split by ';'
-    parameter string OPERATING = "1.3025e-05 0.445494 0.00175893 113247; 3.5024e-05 0.468511 0.00159709 204371; 0.000103023 0.502103 0.00137234 389113; 0.000323021 0.545861 0.00109616 769632; 0.00100302 0.603075 0.000757081 1.51338e+06; 0.00200302 0.653465 0.000474199 2.27844e+06; 0.00320302 0.700942 0.000217789 3.00774e+06; 0.00500301 0.762427 -0.000103897 3.91568e+06; 0.00750301 0.839378 -0.000497439 4.97648e+06; 0.00900301 0.883061 -0.000720412 5.54301e+06; 0.010003 0.911402 -0.000866648 5.89935e+06; 0.011003 0.939375 -0.00101351 6.24142e+06; 0.012503 0.980682 -0.00123899 6.73157e+06; 0.015003 1.04822 -0.00166122 7.49801e+06",
-    parameter real V_SETTING_TABLE = 1.2,
+    // Closed-loop operating points at each setting, one per load, each "current from the pass
+    // device into the output (A), amplifier output (V), amplifier input fb - vref (V), gate pole
+    // (Hz)", rows split by ';'
+    parameter string OPERATING_1V0 = "1.25209e-05 0.44365 0.00177221 110610; 3.45201e-05 0.467107 0.00160677 202611; 0.000102519 0.501 0.00137953 387976; 0.000322518 0.544887 0.00110213 768916; 0.00100252 0.602026 0.00076311 1.51294e+06; 0.00200251 0.652195 0.000481182 2.27809e+06; 0.00320251 0.699376 0.000226122 3.00745e+06; 0.00500251 0.760384 -9.33464e-05 3.91545e+06; 0.00750251 0.836592 -0.000483255 4.97629e+06; 0.00900251 0.879775 -0.000703572 5.54282e+06; 0.0100025 0.907764 -0.000847763 5.89918e+06; 0.0110025 0.935358 -0.000992217 6.24125e+06; 0.0125025 0.976056 -0.00121292 6.73141e+06; 0.0150025 1.04245 -0.0016202 7.49786e+06",
+    parameter string OPERATING_1V1 = "1.2773e-05 0.444572 0.00176556 111934; 3.47721e-05 0.467806 0.00160195 203492; 0.000102771 0.501547 0.00137596 388545; 0.000322769 0.545368 0.00109918 769274; 0.00100277 0.602538 0.000760166 1.51316e+06; 0.00200277 0.652808 0.000477811 2.27827e+06; 0.00320276 0.700123 0.000222149 3.00759e+06; 0.00500276 0.761341 -9.82896e-05 3.91556e+06; 0.00750276 0.837868 -0.000489751 4.97639e+06; 0.00900276 0.881261 -0.000711183 5.54291e+06; 0.0100028 0.909395 -0.000856225 5.89928e+06; 0.0110028 0.937145 -0.00100168 6.24135e+06; 0.0125028 0.97809 -0.00122431 6.73151e+06; 0.0150028 1.04494 -0.00163774 7.49795e+06",
+    parameter string OPERATING_1V2 = "1.3025e-05 0.445494 0.00175893 113247; 3.5024e-05 0.468511 0.00159709 204371; 0.000103023 0.502103 0.00137234 389113; 0.000323021 0.545861 0.00109616 769632; 0.00100302 0.603075 0.000757081 1.51338e+06; 0.00200302 0.653465 0.000474199 2.27844e+06; 0.00320302 0.700942 0.000217789 3.00774e+06; 0.00500301 0.762427 -0.000103897 3.91568e+06; 0.00750301 0.839378 -0.000497439 4.97648e+06; 0.00900301 0.883061 -0.000720412 5.54301e+06; 0.010003 0.911402 -0.000866648 5.89935e+06; 0.011003 0.939375 -0.00101351 6.24142e+06; 0.012503 0.980682 -0.00123899 6.73157e+06; 0.015003 1.04822 -0.00166122 7.49801e+06",
+
+    // The driver from below the closed-loop tables' tops to the amplifier's top: "amplifier
+    // output (V), current from the pass device into the output (A)" with the output held at
+    // 0.5 V, rows split by ';'
+    parameter string DRIVE = "1.022 0.0145304; 1.04059 0.0152505; 1.05918 0.015975; 1.07777 0.0167035; 1.09635 0.0174358; 1.11494 0.0181716; 1.13353 0.0189106; 1.15212 0.0196524; 1.17071 0.020397; 1.1893 0.0211438; 1.20788 0.0218927; 1.22647 0.0226432; 1.24506 0.0233948; 1.26365 0.0241471; 1.28224 0.0248992; 1.30083 0.0256502; 1.31941 0.0263988",
 
     // pass device
-    parameter real PASS_LAMBDA = 0.083172,
-    parameter real PASS_VDSAT_10MA = 0.25501,
+    parameter real PASS_LAMBDA = 0.0831722,
+    parameter real PASS_VDSAT_10MA = 0.255007,
 
     // soft mode
-    parameter real I_SOFT_CAP = 0.022465,
-    parameter real I_LIMIT_FLAG = 0.019403,
+    parameter real I_SOFT_CAP = 0.0224651,
+    parameter real I_LIMIT_FLAG = 0.0194028,
 
     // bias and comparators
-    parameter real BIAS_START_NS = 1671.1,
-    parameter real BIAS_VIN_MIN = 1.0763,
-    parameter real I_QUIESCENT = 2.5641e-5,
+    parameter real BIAS_START_NS = 1671.08,
+    parameter real BIAS_VIN_MIN = 1.07635,
+    parameter real I_QUIESCENT = 1.3501e-05,
     parameter string WINDOW_RATIOS = "0.526495 0.477253 0.477253 0.431799 0.439375 0.397709",
-    parameter real COMPARATOR_OFFSET = 0.0,
+    parameter real COMPARATOR_OFFSET = 0,
     parameter real COMPARATOR_HYSTERESIS = 0.00505
 ) (
     input  real        vin,
@@ -69,17 +76,19 @@ module sarsen_rail_model #(
 );
 
   localparam real PI = 3.14159265358979;
-  localparam int MAX_ROWS = 16;
+  localparam int MAX_ROWS = 32;
 
-  // Tables
+  // Tables, one for each setting (1.0, 1.1 and 1.2 V)
 
-  real op_current[MAX_ROWS], op_amp_out[MAX_ROWS], op_input[MAX_ROWS], op_gate_pole[MAX_ROWS];
-  real log_current[MAX_ROWS], log_gate_pole[MAX_ROWS];
-  int  op_rows;
+  real op_current[3][MAX_ROWS], op_amp_out[3][MAX_ROWS], op_input[3][MAX_ROWS], op_gate_pole[3][MAX_ROWS];
+  real log_current[3][MAX_ROWS], log_gate_pole[3][MAX_ROWS];
+  int  op_rows[3];
+  real drive_amp_out[3][MAX_ROWS], drive_current[3][MAX_ROWS];
+  int  drive_rows[3];
   real fb_share;
   real tap_ratio[8];
   real window_ratio[6];
-  real numbers[64];
+  real numbers[4 * MAX_ROWS];
   int  number_count;
 
   task automatic read_numbers(input string text);
@@ -90,6 +99,7 @@ module sarsen_rail_model #(
     for (int k = 0; k <= text.len(); k++) begin
       if (k == text.len() || text[k] == " " || text[k] == ";") begin
         if (k > start) begin
+          if (number_count == 4 * MAX_ROWS) $fatal(1, "sarsen_rail_model: a table holds over %0d numbers", 4 * MAX_ROWS);
           token = text.substr(start, k - 1);
           numbers[number_count] = token.atoreal();
           number_count++;
@@ -99,23 +109,61 @@ module sarsen_rail_model #(
     end
   endtask
 
-  initial begin
-    read_numbers(OPERATING);
-    if (number_count % 4 != 0 || number_count < 8 || number_count > 4 * MAX_ROWS)
-      $fatal(1, "sarsen_rail_model: OPERATING holds %0d numbers, not rows of four", number_count);
-    op_rows = number_count / 4;
-    for (int row = 0; row < op_rows; row++) begin
-      op_current[row]   = numbers[4 * row];
-      op_amp_out[row]   = numbers[4 * row + 1];
-      op_input[row]     = numbers[4 * row + 2];
-      op_gate_pole[row] = numbers[4 * row + 3];
-      if (op_current[row] <= 0.0 || op_gate_pole[row] <= 0.0)
-        $fatal(1, "sarsen_rail_model: OPERATING row %0d has no positive current or gate pole", row);
-      log_current[row]   = $ln(op_current[row]);
-      log_gate_pole[row] = $ln(op_gate_pole[row]);
-      if (row > 0 && (op_current[row] <= op_current[row - 1] || op_amp_out[row] <= op_amp_out[row - 1]))
-        $fatal(1, "sarsen_rail_model: OPERATING row %0d does not rise in current and amplifier output", row);
+  // One setting's closed-loop table, then the driver's transfer: the table's rows followed by
+  // the drive rows above its top. The drive rows were taken with the output held low, so they are
+  // scaled to meet the table at its top. Both give the current into the output, which the
+  // minimum load inside the pass device has already taken from, so it is added back to give the
+  // pass transistor's own current.
+  task automatic read_table(input int setting_index, input string operating, input string name);
+    int rows, top;
+    real scale;
+    read_numbers(operating);
+    if (number_count % 4 != 0 || number_count < 8)
+      $fatal(1, "sarsen_rail_model: %s holds %0d numbers, not rows of four", name, number_count);
+    rows = number_count / 4;
+    op_rows[setting_index] = rows;
+    for (int row = 0; row < rows; row++) begin
+      op_current[setting_index][row]   = numbers[4 * row] + I_MIN_LOAD;
+      op_amp_out[setting_index][row]   = numbers[4 * row + 1];
+      op_input[setting_index][row]     = numbers[4 * row + 2];
+      op_gate_pole[setting_index][row] = numbers[4 * row + 3];
+      if (op_current[setting_index][row] <= 0.0 || op_gate_pole[setting_index][row] <= 0.0)
+        $fatal(1, "sarsen_rail_model: %s row %0d has no positive current or gate pole", name, row);
+      log_current[setting_index][row]   = $ln(op_current[setting_index][row]);
+      log_gate_pole[setting_index][row] = $ln(op_gate_pole[setting_index][row]);
+      if (row > 0 && (op_current[setting_index][row] <= op_current[setting_index][row - 1] ||
+                      op_amp_out[setting_index][row] <= op_amp_out[setting_index][row - 1]))
+        $fatal(1, "sarsen_rail_model: %s row %0d does not rise in current and amplifier output", name, row);
+      drive_amp_out[setting_index][row] = op_amp_out[setting_index][row];
+      drive_current[setting_index][row] = op_current[setting_index][row];
     end
+
+    read_numbers(DRIVE);
+    if (number_count % 2 != 0 || number_count < 4)
+      $fatal(1, "sarsen_rail_model: DRIVE holds %0d numbers, not two or more rows of two", number_count);
+    top = 0;
+    while (top < number_count / 2 - 2 && numbers[2 * top + 2] < op_amp_out[setting_index][rows - 1]) top++;
+    if (numbers[2 * top] > op_amp_out[setting_index][rows - 1] || numbers[2 * top + 2] < op_amp_out[setting_index][rows - 1])
+      $fatal(1, "sarsen_rail_model: DRIVE does not span the top of %s", name);
+    scale = op_current[setting_index][rows - 1] /
+            (numbers[2 * top + 1] + I_MIN_LOAD + (op_amp_out[setting_index][rows - 1] - numbers[2 * top]) *
+             (numbers[2 * top + 3] - numbers[2 * top + 1]) / (numbers[2 * top + 2] - numbers[2 * top]));
+    for (int row = top + 1; row < number_count / 2; row++) begin
+      if (rows == MAX_ROWS) $fatal(1, "sarsen_rail_model: %s and DRIVE hold over %0d rows", name, MAX_ROWS);
+      if (numbers[2 * row] <= drive_amp_out[setting_index][rows - 1] ||
+          (numbers[2 * row + 1] + I_MIN_LOAD) * scale <= drive_current[setting_index][rows - 1])
+        $fatal(1, "sarsen_rail_model: DRIVE row %0d does not rise above %s", row, name);
+      drive_amp_out[setting_index][rows] = numbers[2 * row];
+      drive_current[setting_index][rows] = (numbers[2 * row + 1] + I_MIN_LOAD) * scale;
+      rows++;
+    end
+    drive_rows[setting_index] = rows;
+  endtask
+
+  initial begin
+    read_table(0, OPERATING_1V0, "OPERATING_1V0");
+    read_table(1, OPERATING_1V1, "OPERATING_1V1");
+    read_table(2, OPERATING_1V2, "OPERATING_1V2");
 
     read_numbers(TAP_RATIOS);
     if (number_count != 8) $fatal(1, "sarsen_rail_model: TAP_RATIOS holds %0d numbers, not 8", number_count);
@@ -133,24 +181,40 @@ module sarsen_rail_model #(
 
   // Table look-ups, linear between rows and along the end rows' slopes outside them
 
-  // the row that starts the segment holding amp_out
-  function automatic int segment(input real amp_out);
+  // the row of a closed-loop table that starts the segment holding amp_out
+  function automatic int segment(input int setting_index, input real amp_out);
     int row;
     row = 0;
-    while (row < op_rows - 2 && amp_out > op_amp_out[row + 1]) row++;
+    while (row < op_rows[setting_index] - 2 && amp_out > op_amp_out[setting_index][row + 1]) row++;
     return row;
   endfunction
 
+  // Pass current at the setting that the driver gives for amp_out, over its whole drive. The
+  // driver is near weak inversion at light load, so between rows and below the first the current
+  // is exponential in amp_out, as the rows up to 1 mA show. Above the last row it goes on straight.
+  function automatic real drive(input int setting_index, input real amp_out);
+    int row;
+    real low, high, share;
+    row = 0;
+    while (row < drive_rows[setting_index] - 2 && amp_out > drive_amp_out[setting_index][row + 1]) row++;
+    low = drive_current[setting_index][row];
+    high = drive_current[setting_index][row + 1];
+    share = (amp_out - drive_amp_out[setting_index][row]) /
+            (drive_amp_out[setting_index][row + 1] - drive_amp_out[setting_index][row]);
+    if (share > 1.0) return low + share * (high - low);
+    return low * $exp(share * $ln(high / low));
+  endfunction
+
   // gate pole against pass current, interpolated in log current
-  function automatic real gate_pole(input real current);
+  function automatic real gate_pole(input int setting_index, input real current);
     int row;
     real share, level;
-    level = current > op_current[0] ? current : op_current[0];
+    level = current > op_current[setting_index][0] ? current : op_current[setting_index][0];
     row = 0;
-    while (row < op_rows - 2 && level > op_current[row + 1]) row++;
-    share = ($ln(level) - log_current[row]) / (log_current[row + 1] - log_current[row]);
+    while (row < op_rows[setting_index] - 2 && level > op_current[setting_index][row + 1]) row++;
+    share = ($ln(level) - log_current[setting_index][row]) / (log_current[setting_index][row + 1] - log_current[setting_index][row]);
     if (share > 1.0) share = 1.0;
-    return op_gate_pole[row] * $exp(share * (log_gate_pole[row + 1] - log_gate_pole[row]));
+    return op_gate_pole[setting_index][row] * $exp(share * (log_gate_pole[setting_index][row + 1] - log_gate_pole[setting_index][row]));
   endfunction
 
   // Pair
@@ -175,7 +239,8 @@ module sarsen_rail_model #(
   // here, as the transistor loop bench does at vsense. Zero in use.
   real    sense_offset;
   real    sensed, previous_sensed;
-  real    ratio, uv_ratio, ov_ratio;
+  real    ratio, uv_ratio, ov_ratio, setting;
+  int     setting_index;
   logic   bias_running;
   logic   uv_state, ov_state;
   logic [7:0] selected_tap;
@@ -198,6 +263,8 @@ module sarsen_rail_model #(
     uv_state = 1'b0;
     ov_state = 1'b0;
     selected_tap = 'x;
+    setting_index = 0;
+    setting = 1.0;
     selected_window = 'x;
   end
 
@@ -211,11 +278,14 @@ module sarsen_rail_model #(
 
     dt = STEP_NS * 1.0e-9;
 
-    // selected taps, looked up again only when the lines move
+    // selected taps, looked up again only when the lines move; the taps below 1.0 V, met only
+    // in the ramp, take the 1.0 V table
     if (tap !== selected_tap) begin
       selected_tap = tap;
       ratio = tap_ratio[0];
       for (int k = 0; k < 8; k++) if (tap[k]) ratio = tap_ratio[k];
+      setting_index = tap[7] === 1'b1 ? 2 : (tap[6] === 1'b1 ? 1 : 0);
+      setting = 1.0 + 0.1 * setting_index;
     end
     if (pgsel !== selected_window) begin
       selected_window = pgsel;
@@ -241,7 +311,7 @@ module sarsen_rail_model #(
     // saturation voltage (square law in the current), the triode region's share r (2 - r).
     saturation = PASS_VDSAT_10MA * $sqrt((pass_current > 1.0e-6 ? pass_current : 1.0e-6) / 10.0e-3);
     headroom_ratio = (vin - vout) / saturation;
-    conductance_share = 1.0 + PASS_LAMBDA * (V_SETTING_TABLE - vout);
+    conductance_share = 1.0 + PASS_LAMBDA * (setting - vout);
     if (headroom_ratio <= 0.0) begin
       pass_out = 0.0;
       pass_slope = 0.0;
@@ -285,9 +355,10 @@ module sarsen_rail_model #(
       // Amplifier output: C_AMP_OUT da/dt = 2 i_pair(needed(a)) - i_pair(fb - vref) - gm_m m,
       // where needed(a) is the table's input for an output at a. It stands in for the output's
       // own conductance, so the static gain is the measured one at every load.
-      row = segment(amp_out);
-      needed_slope = (op_input[row + 1] - op_input[row]) / (op_amp_out[row + 1] - op_amp_out[row]);
-      needed = op_input[row] + (amp_out - op_amp_out[row]) * needed_slope;
+      row = segment(setting_index, amp_out);
+      needed_slope = (op_input[setting_index][row + 1] - op_input[setting_index][row]) /
+                     (op_amp_out[setting_index][row + 1] - op_amp_out[setting_index][row]);
+      needed = op_input[setting_index][row] + (amp_out - op_amp_out[setting_index][row]) * needed_slope;
       hyperbolic = pair_tanh(needed);
       rate = I_TAIL * hyperbolic - pair - GM_MIRROR * mirror;
       conductance = -GM_PAIR * (1.0 - hyperbolic * hyperbolic) * needed_slope;
@@ -300,15 +371,13 @@ module sarsen_rail_model #(
     if (amp_out > vin - AMP_OUT_HEADROOM) amp_out = vin - AMP_OUT_HEADROOM;
     if (amp_out < 0.0) amp_out = 0.0;
 
-    // gate driver and the gate pole
-    row = segment(amp_out);
-    target = op_current[row] + (amp_out - op_amp_out[row]) *
-             (op_current[row + 1] - op_current[row]) / (op_amp_out[row + 1] - op_amp_out[row]);
+    // gate driver over its whole drive, and the gate pole
+    target = drive(setting_index, amp_out);
     if (!pass_en || !bias_running) target = 0.0;
     if (target < 0.0) target = 0.0;
     if (soft_mode && target > I_SOFT_CAP) target = I_SOFT_CAP;
     pass_current = pass_current + (target - pass_current) *
-                   (1.0 - $exp(-2.0 * PI * gate_pole(pass_current) * dt));
+                   (1.0 - $exp(-2.0 * PI * gate_pole(setting_index, pass_current) * dt));
 
     iin = pass_out + (bias_running ? I_QUIESCENT : 0.0);
 

@@ -15,11 +15,27 @@ fail() {
 command -v iverilog >/dev/null 2>&1 || fail "iverilog not found on PATH; install Icarus Verilog"
 command -v vvp >/dev/null 2>&1 || fail "vvp not found on PATH; install Icarus Verilog"
 
+parameters=model/sarsen_rail_model_tt.svh
 bench_sources=(tb/logic/sarsen_rail_seq_tb.sv rtl/sarsen_rail_seq.sv model/sarsen_rail_model.sv)
 reset_sources=(tb/logic/sarsen_rail_seq_reset_tb.sv rtl/sarsen_rail_seq.sv)
-for source in "${bench_sources[@]}" "${reset_sources[@]}"; do
+for source in "${bench_sources[@]}" "${reset_sources[@]}" "$parameters"; do
     [[ -f "$source" ]] || fail "$source is missing"
 done
+
+# The testbench instantiates the model with its defaults, so the committed typical parameters
+# reach it as defparams from a module of their own; a line of any other form fails.
+overrides="$work/sarsen_rail_model_tt_overrides.sv"
+{
+    echo '`timescale 1ns / 1ps'
+    echo 'module sarsen_rail_model_tt_overrides;'
+    grep -v -E '^\s*(//.*)?$' "$parameters" |
+        sed -E -n 's/^\s*\.([A-Z_0-9]+)\((.*)\),?\s*$/  defparam sarsen_rail_seq_tb.regulator.\1 = \2;/p'
+    echo 'endmodule'
+} >"$overrides"
+lines="$(grep -c -v -E '^\s*(//.*)?$' "$parameters" || true)"
+given="$(grep -c defparam "$overrides" || true)"
+[[ "$given" -gt 0 && "$given" == "$lines" ]] || fail "$parameters holds $lines lines, of which $given read as parameters"
+bench_sources+=("$overrides")
 
 # Any compiler message fails the build, so that a warning is read and mended, never passed over.
 compile() {

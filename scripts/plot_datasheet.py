@@ -37,8 +37,8 @@ def load_step(run, out):
 
 
 def loop_gain(run, out):
-    transistor = read_columns(os.path.join(run, "loop_10m.dat"), 4)
-    with open(os.path.join(run, "model_loop.log")) as handle:
+    transistor = read_columns(os.path.join(run, "loop_1v2_10m.dat"), 4)
+    with open(os.path.join(run, "model_loop_1v2_10m.log")) as handle:
         frequency, real, imag = loop_points(handle.read())
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
     for label, style, points in (

@@ -82,6 +82,25 @@ def test_operating_parameters_reads_the_table():
     assert result["flag_threshold"] == pytest.approx(0.0195028)
 
 
+def test_operating_parameters_without_soft_mode_reads_the_table_alone():
+    text = "\n".join(line for line in case("model_operating.log").splitlines() if " = " not in line)
+    result = model_bench.operating_parameters(text, soft=False)
+    assert set(result) == {"table"}
+    assert result["table"][-1][2] == pytest.approx(1.04822)
+    with pytest.raises(MeasureError):
+        model_bench.operating_parameters(text)
+
+
+def test_operating_parameters_fails_without_a_flag_threshold():
+    text = case("model_operating.log")
+    with pytest.raises(MeasureError):
+        model_bench.operating_parameters(text.replace("flag_threshold = 0.0195028\n", "ilim_h never rose below the cap\n"))
+    with pytest.raises(MeasureError):
+        model_bench.operating_parameters(text.replace("flag_threshold = 0.0195028", "flag_threshold = 0"))
+    with pytest.raises(MeasureError):
+        model_bench.operating_parameters(text.replace("flag_threshold = 0.0195028", "flag_threshold = 0.03"))
+
+
 def test_operating_parameters_fails_on_a_missing_figure_or_row():
     text = case("model_operating.log")
     with pytest.raises(MeasureError):
@@ -91,6 +110,43 @@ def test_operating_parameters_fails_on_a_missing_figure_or_row():
     dropped = "\n".join(line for line in text.splitlines() if not line.startswith("row 2e-3"))
     with pytest.raises(MeasureError):
         model_bench.operating_parameters(dropped)
+
+
+def drive_sweep(start=1.06, top=1.33, points=17):
+    """wrdata rows of out against the pass current, quadratic in out above 0.5 V."""
+    sweep = []
+    for k in range(points):
+        level = start + (top - start) * k / (points - 1)
+        sweep.append([level, level, level, 0.2 * (level - 0.5) ** 2])
+    return sweep
+
+
+def test_drive_parameters_known_answer():
+    drive = model_bench.drive_parameters(case("model_drive.log"), drive_sweep(), 1.06)
+    assert drive["current"] == pytest.approx(0.12)
+    assert drive["top"] == pytest.approx(1.33)
+    assert len(drive["transfer"]) == 17
+    assert drive["transfer"][0] == pytest.approx((1.06, 0.2 * 0.56 ** 2))
+    assert drive["transfer"][-1] == pytest.approx((1.33, 0.2 * 0.83 ** 2))
+
+
+def test_drive_parameters_fails_on_a_bad_sweep_or_figure():
+    log = case("model_drive.log")
+    with pytest.raises(MeasureError):
+        model_bench.drive_parameters(log.replace("full_drive_current = 1.20000e-01\n", ""), drive_sweep(), 1.06)
+    with pytest.raises(MeasureError):
+        model_bench.drive_parameters(log.replace("1.20000e-01", "-1.2e-01"), drive_sweep(), 1.06)
+    # stops short of the amplifier's top, or starts elsewhere
+    with pytest.raises(MeasureError):
+        model_bench.drive_parameters(log, drive_sweep(top=1.25), 1.06)
+    with pytest.raises(MeasureError):
+        model_bench.drive_parameters(log, drive_sweep(), 1.00)
+    # current falling with out
+    falling = [[r[0], r[1], r[2], 0.2 - r[3]] for r in drive_sweep()]
+    with pytest.raises(MeasureError):
+        model_bench.drive_parameters(log, falling, 1.06)
+    with pytest.raises(MeasureError):
+        model_bench.drive_parameters(log, drive_sweep()[:3], 1.06)
 
 
 def test_small_signal_parameters_known_answer():
@@ -171,12 +227,43 @@ def step_record(static_drop, dip, dip_time=33e-6):
 
 
 def test_step_figures_known_answer():
-    undershoot, drop = model_bench.step_figures(*step_record(5e-3, 2e-3))
+    undershoot, drop, _ = model_bench.step_figures(*step_record(5e-3, 2e-3))
     assert undershoot == pytest.approx(7e-3, abs=1e-5)
     assert drop == pytest.approx(2e-3, abs=1e-5)
-    undershoot, drop = model_bench.step_figures(*step_record(5e-3, -2e-3))
+    undershoot, drop, _ = model_bench.step_figures(*step_record(5e-3, -2e-3))
     assert undershoot == pytest.approx(5e-3, abs=1e-5)
     assert drop == pytest.approx(0, abs=1e-5)
+
+
+def first_order_step(tau, drop=5e-3, step=20e-9):
+    """1.2 V, then from 30 us a first-order fall of `drop` with time constant `tau`."""
+    time = [k * step for k in range(int(130e-6 / step))]
+    volts = [1.2 - (drop * (1 - math.exp(-(t - 30e-6) / tau)) if t >= 30e-6 else 0.0) for t in time]
+    return time, volts
+
+
+def test_drop_time_known_answer():
+    # 90% of a first-order fall is tau ln 10
+    assert model_bench.drop_time(*first_order_step(0.5e-6)) == pytest.approx(0.5e-6 * math.log(10), rel=0.01)
+    assert model_bench.drop_time(*first_order_step(1e-6)) == pytest.approx(1e-6 * math.log(10), rel=0.01)
+    assert model_bench.drop_time(*first_order_step(1e-6), share=0.5) == pytest.approx(1e-6 * math.log(2), rel=0.01)
+    # a linear 1 us ramp reaches 90% at 0.9 us
+    time = [k * 20e-9 for k in range(6500)]
+    volts = [1.2 - 5e-3 * min(1.0, max(0.0, (t - 30e-6) / 1e-6)) for t in time]
+    assert model_bench.drop_time(time, volts) == pytest.approx(0.9e-6, abs=1e-8)
+
+
+def test_drop_time_fails_on_a_rise_or_missing_samples():
+    time, volts = first_order_step(1e-6)
+    with pytest.raises(MeasureError):
+        model_bench.drop_time(time, [2.4 - v for v in volts])
+    with pytest.raises(MeasureError):
+        model_bench.drop_time(time[:1000], volts[:1000])
+    with pytest.raises(MeasureError):
+        model_bench.drop_time([], [])
+    flat = [1.2 for _ in time]
+    with pytest.raises(MeasureError):
+        model_bench.drop_time(time, flat)
 
 
 def test_error_pct_is_taken_against_the_transistors():
@@ -201,12 +288,115 @@ def test_loop_points_give_the_crossover():
         f = 50e3 * 10 ** (2 * k / 15)
         value = 500e3 / (1j * f) * cmath.exp(-1j * f / 5e6)
         lines.append(f"loop {f:.6e} {value.real:.6e} {value.imag:.6e}")
-    frequency, real, imag = model_bench.loop_points("\n".join(lines) + "\nmodel loop finished\n")
+    frequency, real, imag = model_bench.loop_points("loop_dc 1.2e3\n" + "\n".join(lines) + "\nmodel loop finished\n")
     margin, crossover = model_bench.phase_margin(frequency, real, imag)
     assert crossover == pytest.approx(500e3, rel=0.01)
     assert margin == pytest.approx(90 - math.degrees(0.1), abs=0.5)
     with pytest.raises(MeasureError):
         model_bench.loop_points("\n".join(lines[:3]))
+
+
+def tones(static_gain):
+    lines = [f"loop_dc {static_gain:.6e}"]
+    for harmonic in (1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48, 64):
+        f = 40e3 * harmonic
+        value = 600e3 / (1j * f)
+        lines.append(f"loop {f:.6e} {value.real:.6e} {value.imag:.6e}")
+    return "\n".join(lines) + "\nmodel loop finished\n"
+
+
+def test_loop_points_fail_on_an_inverted_or_unmeasured_loop():
+    frequency, real, imag = model_bench.loop_points(tones(1.5e3))
+    assert frequency[0] == pytest.approx(40e3) and imag[0] == pytest.approx(-15)
+    with pytest.raises(MeasureError):
+        model_bench.loop_points(tones(-1.5e3))
+    with pytest.raises(MeasureError):
+        model_bench.loop_points(tones(1.5e3).replace("loop_dc", "loop_ac"))
+    with pytest.raises(MeasureError):
+        model_bench.loop_points(tones(1.5e3) + "loop_dc 2e3\n")
+
+
+def test_drive_current_reads_the_model_and_fails_off_its_hold():
+    assert model_bench.drive_current("drive 5.004e-01 1.181e-01 1\nmodel drive finished\n") == pytest.approx(0.1181)
+    with pytest.raises(MeasureError):
+        model_bench.drive_current("drive 6.0e-01 1.181e-01 1\n")
+    with pytest.raises(MeasureError):
+        model_bench.drive_current("drive 5.0e-01 1.181e-01 0\n")
+    with pytest.raises(MeasureError):
+        model_bench.drive_current("model drive finished\n")
+    with pytest.raises(MeasureError):
+        model_bench.drive_current("drive 5.0e-01 lots 1\n")
+
+
+# The committed deck and parameters
+
+def test_committed_text_drops_every_cell_file_and_edits_one_line():
+    text = model_bench.committed_text("loop", case("model_loop_deck.sp"), "/project/tb", ["/run/header.spice"], [
+        (r"^foreach il .*$", "foreach il 10u 10m"), (r"^\.param vset=1\.2 esr=0(?=\s|$)", ".param vset=1.0 esr=0")])
+    lines = text.splitlines()
+    assert lines[0] == "* loop: a deck whose tap lines go through the shifters"
+    assert lines[1] == ".include /run/header.spice"
+    includes = [line for line in lines if line.startswith(".include")]
+    assert includes == [".include /run/header.spice", ".include /project/spice/sarsen_rail_analog.spice",
+                        ".include /project/tb/core.inc"]
+    assert "foreach il 10u 10m" in lines and ".param vset=1.0 esr=0" in lines
+    with pytest.raises(MeasureError):
+        model_bench.committed_text("loop", case("model_loop_deck.sp"), "/project/tb", [], [(r"^\.param vset=1\.1", "x")])
+    doubled = case("model_loop_deck.sp").replace(".end\n", "foreach il 1m\n.end\n")
+    with pytest.raises(MeasureError):
+        model_bench.committed_text("loop", doubled, "/project/tb", [], [(r"^foreach il .*$", "foreach il 10m")])
+
+
+def committed():
+    return case("model_parameters_tt.svh")
+
+
+def test_parameter_drift_known_answer():
+    assert model_bench.parameter_drift(committed(), committed()) == (0.0, "")
+    drift, name = model_bench.parameter_drift(committed().replace("8e-06", "8.08e-06"), committed())
+    assert (drift, name) == (pytest.approx(1.0), "I_TAIL")
+    # one element of a table
+    drift, name = model_bench.parameter_drift(committed().replace("0.9 -0.001", "0.918 -0.001"), committed())
+    assert (drift, name) == (pytest.approx(2.0), "OPERATING_1V2")
+
+
+def test_parameter_drift_takes_the_worst_in_either_order():
+    both = committed().replace("8e-06", "8.08e-06").replace("1 0.8 0.5", "1 0.8 0.51")
+    assert model_bench.parameter_drift(both, committed()) == (pytest.approx(2.0), "TAP_RATIOS")
+    both = committed().replace("8e-06", "8.4e-06").replace("1 0.8 0.5", "1 0.8 0.51")
+    assert model_bench.parameter_drift(both, committed()) == (pytest.approx(5.0), "I_TAIL")
+    # against the committed value: 8 to 8.8 is 10%, 8.8 to 8 is 9.1%
+    up = committed().replace("8e-06", "8.8e-06")
+    assert model_bench.parameter_drift(up, committed())[0] == pytest.approx(10.0)
+    assert model_bench.parameter_drift(committed(), up)[0] == pytest.approx(100 * 0.8 / 8.8)
+
+
+def test_parameter_drift_counts_a_missing_or_reshaped_parameter_in_full():
+    missing = "\n".join(line for line in committed().splitlines() if "I_TAIL" not in line)
+    assert model_bench.parameter_drift(missing, committed()) == (100.0, "I_TAIL")
+    assert model_bench.parameter_drift(committed().replace("1 0.8 0.5", "1 0.8"), committed()) == (100.0, "TAP_RATIOS")
+    assert model_bench.parameter_drift(committed().replace(".COMPARATOR_OFFSET(0)", ".COMPARATOR_OFFSET(1e-4)"),
+                                       committed()) == (100.0, "COMPARATOR_OFFSET")
+
+
+def test_parameter_drift_fails_on_a_garbled_or_untitled_file():
+    with pytest.raises(MeasureError):
+        model_bench.parameter_drift(committed(), committed().replace("// Generated by", "// Typed by"))
+    with pytest.raises(MeasureError):
+        model_bench.parameter_drift(committed().replace(".I_TAIL(8e-06)", ".I_TAIL(8e-06"), committed())
+    with pytest.raises(MeasureError):
+        model_bench.parameter_drift(committed().replace("8e-06", "eight"), committed())
+    with pytest.raises(MeasureError):
+        model_bench.parameter_drift(committed() + "    .I_TAIL(8e-06)\n", committed())
+    with pytest.raises(MeasureError):
+        model_bench.parameter_drift("// Generated by nothing\n", committed())
+
+
+def test_parameter_file_writes_what_it_reads():
+    parameters = [("I_TAIL", "8e-06", "note"), ("TAP_RATIOS", '"1 0.5"', "note")]
+    text = model_bench.parameter_file(parameters, "// Generated by a test")
+    assert text.splitlines()[0] == "// Generated by a test"
+    assert model_bench.read_parameter_file(text) == {"I_TAIL": [8e-06], "TAP_RATIOS": [1.0, 0.5]}
 
 
 def block_figures():
@@ -219,30 +409,41 @@ def block_figures():
     return statics, blocks
 
 
+def operating_tables():
+    text = case("model_operating.log")
+    return {setting: model_bench.operating_parameters(text, soft=setting == 1.2) for setting in model_bench.SETTINGS}
+
+
 def test_model_parameters_known_answer():
-    operating = model_bench.operating_parameters(case("model_operating.log"))
+    operating = operating_tables()
+    drive = model_bench.drive_parameters(case("model_drive.log"), drive_sweep(), 1.06)
     small = model_bench.small_signal_parameters(case("model_small_signal.log"))
     statics, blocks = block_figures()
     values = {name: value for name, value, _ in
-              model_bench.model_parameters(operating, statics, (0.08, 0.27), small, blocks, 1.2, 1.8, 0.1)}
+              model_bench.model_parameters(operating, drive, statics, (0.08, 0.27), small, blocks, 1.8, 0.1)}
     assert float(values["R_STRING"]) == pytest.approx(400e3)
     assert float(values["R_DISCHARGE"]) == pytest.approx(1000)
     # mir at 10 mA: 16 kohm at 800 kHz is 12.43 pF, Cfb's 10 pF among it
     assert float(values["C_FB"]) == pytest.approx(10e-12)
     assert float(values["C_MIRROR"]) == pytest.approx(1 / (2 * math.pi * 8e5 * 16e3), rel=1e-4)
     assert float(values["I_TAIL"]) == pytest.approx(8e-6)
-    assert float(values["AMP_OUT_HEADROOM"]) == pytest.approx(1.8 - 1.32651)
+    assert float(values["AMP_OUT_HEADROOM"]) == pytest.approx(1.8 - 1.33)
+    assert float(values["I_LIMIT_FLAG"]) == pytest.approx(0.0195028)
+    drive_rows = values["DRIVE"].strip('"').split("; ")
+    assert len(drive_rows) == 17 and drive_rows[-1] == f"1.33 {0.2 * 0.83 ** 2:.6g}"
     assert float(values["COMPARATOR_HYSTERESIS"]) == pytest.approx(5.0e-3)
     assert float(values["ESR"]) == pytest.approx(0.1)
-    rows = values["OPERATING"].strip('"').split("; ")
+    assert {"OPERATING_1V0", "OPERATING_1V1", "OPERATING_1V2"} <= set(values)
+    rows = values["OPERATING_1V2"].strip('"').split("; ")
     assert len(rows) == len(model_bench.TABLE_LOADS)
     assert rows[10].split()[:2] == ["0.010003", "0.911402"]
 
 
 def test_model_parameters_fails_without_a_figure():
-    operating = model_bench.operating_parameters(case("model_operating.log"))
+    operating = operating_tables()
+    drive = model_bench.drive_parameters(case("model_drive.log"), drive_sweep(), 1.06)
     small = model_bench.small_signal_parameters(case("model_small_signal.log"))
     statics, blocks = block_figures()
     del blocks["cfb"]
     with pytest.raises(MeasureError):
-        model_bench.model_parameters(operating, statics, (0.08, 0.27), small, blocks, 1.2, 1.8, 0)
+        model_bench.model_parameters(operating, drive, statics, (0.08, 0.27), small, blocks, 1.8, 0)

@@ -373,6 +373,13 @@ module sarsen_rail_seq_tb;
     wake_us = (band_entered_ns - from_ns) / 1000.0;
     peak_ma = peak_iin * 1e3;
     expect_that(peak_ma < INRUSH_LIMIT_MA, $sformatf("peak input current %.1f mA", peak_ma));
+    // Soft mode caps the model's pass current, which draws at most the cap's current at 0 V out.
+    // Outside soft mode the model gives the driver's full drive, about 27 mA at tt, so a wake-up
+    // that leaves soft mode while the output still charges goes above this bound; 50 mA takes a
+    // full drive of a fast corner.
+    expect_that(peak_iin <= regulator.I_SOFT_CAP * (1.0 + regulator.PASS_LAMBDA * 1.2) + regulator.I_QUIESCENT,
+                $sformatf("peak input current %.2f mA above the soft cap's %.2f mA", peak_ma,
+                          1e3 * (regulator.I_SOFT_CAP * (1.0 + regulator.PASS_LAMBDA * 1.2) + regulator.I_QUIESCENT)));
     if (timed) expect_that(stayed && wake_us < WAKE_LIMIT_US, $sformatf("wake-up %.1f us", wake_us));
     if (stayed) note($sformatf("within 2%% %.1f us %s", wake_us, since));
     note($sformatf("pgood at %.1f us with %.4f V, peak iin %.1f mA", pgood_us, pgood_volts, peak_ma));
@@ -754,8 +761,13 @@ module sarsen_rail_seq_tb;
                    window_breaches, WINDOW_LATENCY_CYCLES, worst_outside_pct));
     finish_case();
 
+    // No case draws more than a soft-mode wake-up, so over the run too the cap's bound holds; a
+    // soft mode left early, or a recovery in ON at full drive, goes above it.
     start_case("input_current");
     expect_that(worst_iin * 1e3 < INRUSH_LIMIT_MA, $sformatf("peak input current %.1f mA in %s", worst_iin * 1e3, worst_iin_case));
+    expect_that(worst_iin <= regulator.I_SOFT_CAP * (1.0 + regulator.PASS_LAMBDA * 1.2) + regulator.I_QUIESCENT,
+                $sformatf("peak input current %.2f mA in %s above the soft cap's %.2f mA", worst_iin * 1e3, worst_iin_case,
+                          1e3 * (regulator.I_SOFT_CAP * (1.0 + regulator.PASS_LAMBDA * 1.2) + regulator.I_QUIESCENT)));
     note($sformatf("peak %.1f mA over the run, in %s", worst_iin * 1e3, worst_iin_case));
     finish_case();
 

@@ -12,6 +12,7 @@ module model_loadstep_tb;
   logic [2:0] pgsel;
   logic       bias_ok, ilim, uv_ok, ov_ok;
   integer     record;
+  int         setting;
 
   sarsen_rail_model #(
 `include "model_parameters.svh"
@@ -26,8 +27,10 @@ module model_loadstep_tb;
     return 100.0e-6;
   endfunction
 
-  // Start-up in soft mode, at the setting of the table, then the step
+  // Start-up in soft mode at the setting, then the step
   initial begin
+    if (!$value$plusargs("setting=%d", setting) || setting < 0 || setting > 2)
+      $fatal(1, "model_loadstep_tb: give +setting=0, 1 or 2 (1.0, 1.1 or 1.2 V)");
     vin = 1.8;
     iload = 100.0e-6;
     bias_en = 1'b1;
@@ -35,8 +38,8 @@ module model_loadstep_tb;
     soft_mode = 1'b1;
     dis = 1'b0;
     cmp_en = 1'b1;
-    tap = model.V_SETTING_TABLE > 1.15 ? 8'b1000_0000 : (model.V_SETTING_TABLE > 1.05 ? 8'b0100_0000 : 8'b0010_0000);
-    pgsel = model.V_SETTING_TABLE > 1.15 ? 3'b100 : (model.V_SETTING_TABLE > 1.05 ? 3'b010 : 3'b001);
+    tap = 8'b0010_0000 << setting;
+    pgsel = 3'b001 << setting;
     #150000.0 soft_mode = 1'b0;
     #(START_NS - 150000.0);
     record = $fopen("model_loadstep.dat", "w");

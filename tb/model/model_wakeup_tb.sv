@@ -13,7 +13,9 @@ module model_wakeup_tb;
   logic       bias_ok, ilim, uv_ok, ov_ok;
   integer     record;
 
-  sarsen_rail_model model (.*);
+  sarsen_rail_model #(
+`include "sarsen_rail_model_tt.svh"
+  ) model (.*);
 
   sarsen_rail_seq sequencer (
       .clk, .rst_n, .en, .vsel, .bias_ok, .ilim, .uv_ok, .ov_ok,

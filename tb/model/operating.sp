@@ -1,7 +1,7 @@
 * operating: closed-loop operating points against load, and the soft-mode cap and flag
 .include @HEADER@
 .include @CELLS@
-.param vset=1.2
+.param vset=@VSET@
 .include @ROOT@/tb/model/core_open.inc
 
 * loop closed at vout, one load source and a heavy resistor for the cap
@@ -28,10 +28,12 @@ foreach il 10e-6 32e-6 100e-6 320e-6 1e-3 2e-3 3.2e-3 5e-3 7.5e-3 9e-3 10e-3 11e
 end
 echo "table end"
 
-* Soft mode, each point of a dc sweep started from the last, since a fresh operating point with
-* the amplifier at its top fell back to a transient one with the tail fault planted: the load
-* resistor swept down to 10 ohm for the cap, then the load current swept up to the cap for the
-* least current at which ilim_h is high (0 where it never is).
+* Soft mode, at one setting only, each point of a dc sweep started from the last, since a fresh
+* operating point with the amplifier at its top fell back to a transient one with the tail fault
+* planted: the load resistor swept down to 10 ohm for the cap, then the load current swept up to
+* the cap for the least current at which ilim_h is high. No flag_threshold is printed where
+* ilim_h never rises, so that the bench fails.
+if @SOFT@ = 1
 let halfv = 0.5*v(vsup)
 set half = "$&halfv"
 let vddv = v(vsup)
@@ -55,7 +57,11 @@ dc iload 1e-3 $top 0.1e-3
 let high = v(ilim_h) gt $half
 let masked = i(vpass)*high + 1*(1 - high)
 let least = vecmin(masked)
-let threshold = least*(least lt 1)
-echo "flag_threshold = $&threshold"
+if least lt 1
+  echo "flag_threshold = $&least"
+else
+  echo "ilim_h never rose below the cap"
+end
+end
 .endc
 .end
