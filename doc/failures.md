@@ -276,3 +276,61 @@ where the operating point fell back the loop gain made no sense. The fault is no
 whose loop runs converged at every corner and load and missed the row in 12 of 24 runs. The model
 bench's soft-mode search, a fresh operating point at each load, fell back as well with the fault
 planted, so it now runs as two dc sweeps.
+
+## Model: drive rows below the 1.0 V table
+
+The first drive sweep, with the output held at 0.5 V, started just above the highest of the three
+tables' tops and was referred to each setting through the pass device's output conductance. At
+1.0 V its first row came out 0.8% under the table's top row, because the conductance taken near
+the setting over 20 mV is not the one over the 0.5 V between the setting and the held output, and
+the model refused the table. Fix: the sweep starts 20 mV under the lowest top, and each setting
+scales the drive rows so that they meet its table at its top.
+
+## Model: minimum load counted twice
+
+The model's loop at 10 uA crossed over at 9.6 kHz at 1.2 V against 6.36 kHz on the transistors.
+The closed-loop tables give the current into the output, which the minimum load inside the pass
+device (12 uA) has already taken from, and the model took that load from the output again, so at
+10 uA it sat on the table at 25 uA and on the straight line between the 10 and 32 uA rows, whose
+slope is 1.4 times the local one. Fix: the tables are read as the pass transistor's own current
+(the minimum load added back), and the driver's transfer is exponential in the amplifier output
+between rows and below the first, as the rows up to 1 mA show (about 27 per volt). I_QUIESCENT
+lost the same 12 uA. The crossover at 10 uA is now within 2.2% at 1.2 V and 2.9% at 1.0 V.
+
+## Model loop: tones that moved the pass current too far
+
+The model's loop first took twelve tones of 0.5 mV each at once. Above the crossover each tone
+moves the pass current by about C_OUT 2 pi f_c times its amplitude, 1.7 mA at 10 mA and 20 uA at
+10 uA, so the sum clipped the pass current at 10 uA and bent it at 10 mA, and the loop gain came
+out ragged. Fix: 50 uV a tone at 10 mA and 5 uV at 10 uA, which keeps each tone near 2% of the
+load. Each tone's angle is now turned by a fixed step instead of a sine a step, which halved the
+run time.
+
+## Model bench: Icarus and the model's tables
+
+`table` is a keyword in Verilog (user-defined primitives), so the model's table index is
+setting_index. Icarus 13 does not support an unpacked array parameter ("sorry: unpacked array
+parameters are not supported yet"), so the loop bench's harmonics come from a function.
+
+## Model fault: Cfb's current into the amplifier output
+
+The planted slip first moved Cfb's current, with its own sign, from mir into the amplifier
+output's equation. The amplifier output has 74 fF against Cfb's 10 pF, so the model latched, its
+loop gain at DC came out negative and the bench stopped, which counts as no catch. The slip now
+puts the current into the amplifier output with the sign that the mirror would give it, so it no
+longer passes the mirror's pole, and the margin at 1.2 V and 10 mA rises from 67.2 to 98.7 degrees
+(69.4 on the transistors), which fails model_phase_margin_1v2_10ma with the bench running to the
+end.
+
+## Sequencer bench: input-current checks that could not fail
+
+While the model's drive ended at its table, its pass current stopped at about 25 mA, and the
+inrush checks (50 mA, the specification's limit) could not fail with typical parameters. With the
+driver's whole drive the model gives 27.0 mA at full drive with the output at 0.5 V (26.4 mA on
+the transistors, model bench at tt), still under 50 mA, so each wake-up and the run as a whole
+are now also held to the soft cap's current at 0 V out and the highest setting, 24.72 mA with the
+committed parameters. With the sequencer changed in a scratch copy to leave soft mode in RAMP,
+`make logic` failed 12 of 20 cases: every wake-up drew 25.7 to 28.0 mA (wake_1v0: "peak input
+current 28.01 mA above the soft cap's 24.72 mA"), and input_current failed with 28.0 mA in
+wake_1v0. The bench's own soft-mode check failed in the same wake-ups. The clean sequencer peaks
+at 24.3 mA.
