@@ -114,7 +114,7 @@ module sarsen_rail_model #(
   // scaled to meet the table at its top. Both give the current into the output, which the
   // minimum load inside the pass device has already taken from, so it is added back to give the
   // pass transistor's own current.
-  task automatic read_table(input int setting_index, input string operating, input string name);
+  task automatic read_table(input logic [1:0] setting_index, input string operating, input string name);
     int rows, top;
     real scale;
     read_numbers(operating);
@@ -182,7 +182,7 @@ module sarsen_rail_model #(
   // Table look-ups, linear between rows and along the end rows' slopes outside them
 
   // the row of a closed-loop table that starts the segment holding amp_out
-  function automatic int segment(input int setting_index, input real amp_out);
+  function automatic int segment(input logic [1:0] setting_index, input real amp_out);
     int row;
     row = 0;
     while (row < op_rows[setting_index] - 2 && amp_out > op_amp_out[setting_index][row + 1]) row++;
@@ -192,7 +192,7 @@ module sarsen_rail_model #(
   // Pass current at the setting that the driver gives for amp_out, over its whole drive. The
   // driver is near weak inversion at light load, so between rows and below the first the current
   // is exponential in amp_out, as the rows up to 1 mA show. Above the last row it goes on straight.
-  function automatic real drive(input int setting_index, input real amp_out);
+  function automatic real drive(input logic [1:0] setting_index, input real amp_out);
     int row;
     real low, high, share;
     row = 0;
@@ -206,7 +206,7 @@ module sarsen_rail_model #(
   endfunction
 
   // gate pole against pass current, interpolated in log current
-  function automatic real gate_pole(input int setting_index, input real current);
+  function automatic real gate_pole(input logic [1:0] setting_index, input real current);
     int row;
     real share, level;
     level = current > op_current[setting_index][0] ? current : op_current[setting_index][0];
@@ -240,7 +240,7 @@ module sarsen_rail_model #(
   real    sense_offset;
   real    sensed, previous_sensed;
   real    ratio, uv_ratio, ov_ratio, setting;
-  int     setting_index;
+  logic [1:0] setting_index;
   logic   bias_running;
   logic   uv_state, ov_state;
   logic [7:0] selected_tap;

@@ -111,14 +111,27 @@ model/sarsen_rail_model.sv is the real-number SystemVerilog model that chip simu
 doc/datasheet.md describes it with its parameters. The bench model of signoff/sarsen_rail.toml
 (scripts/model_bench.py, decks in tb/model/) simulates the blocks at the corner through the same
 cells as every other bench, the extracted core among them, takes every parameter of the model
-from those runs, and compares the model's load step and loop with the transistors'. In
-`make model` at tt, which is the run CI makes:
+from those runs, and compares the model's load step, loop and full drive with the transistors'.
+In `make model` at tt, which is the run CI makes (transistors on the extracted core):
 
 | Row | Bound | Transistors | Model | Figure |
 |---|---|---|---|---|
-| model_undershoot | at most 15% | 5.374 mV | 5.341 mV | 0.61% |
+| model_undershoot | at most 15% | 5.374 mV | 5.373 mV | 0.014% |
 | model_dynamic_drop, dip below the settled 10 mA level | at most 15% of the undershoot | none | none | 0% |
-| model_crossover, 10 mA | at most 20% | 571.9 kHz | 528.9 kHz | 7.5% |
+| model_drop_time, step start to 90% of the drop | at most 20% | 1.413 us | 1.603 us | 13.4% |
+| model_crossover, 1.2 V, 10 mA | at most 20% | 571.9 kHz | 541.9 kHz | 5.2% |
+| model_crossover_1v2_10ua | at most 20% | 6.363 kHz | 6.503 kHz | 2.2% |
+| model_crossover_1v0_10ma | at most 20% | 607.4 kHz | 575.0 kHz | 5.3% |
+| model_crossover_1v0_10ua | at most 20% | 7.409 kHz | 7.624 kHz | 2.9% |
+| model_phase_margin_1v2_10ma | at most 10 deg apart | 69.4 deg | 67.2 deg | 2.2 deg |
+| model_phase_margin_1v2_10ua | at most 10 deg apart | 87.1 deg | 86.3 deg | 0.8 deg |
+| model_phase_margin_1v0_10ma | at most 10 deg apart | 63.4 deg | 60.6 deg | 2.8 deg |
+| model_phase_margin_1v0_10ua | at most 10 deg apart | 86.2 deg | 85.4 deg | 0.8 deg |
+| model_full_drive, output held at 0.5 V | at most 15% | 26.40 mA | 26.97 mA | 2.2% |
+| model_parameters_drift, against model/sarsen_rail_model_tt.svh | at most 1% | | | 0% |
+
+The sequencer's bench and the datasheet take the model's typical parameters from the committed
+model/sarsen_rail_model_tt.svh, which `make model-parameters` writes from the model bench at tt.
 
 The sequencer's self-checking bench (tb/logic/sarsen_rail_seq_tb.sv, `make logic`) runs it
 around the model through 20 cases, among them a wake-up to each setting, en dropped mid-ramp,
@@ -131,13 +144,15 @@ sg13g2_stdcell at 1 MHz with the slow and fast Liberty and a 5% derate: no routi
 197.5 ns of setup slack and 0.101 ns of hold slack (rows logic_route, logic_setup_slack,
 logic_hold_slack), and 4.24 uW at the typical Liberty (flow/README.md).
 
-Two planted faults test these parts. tail_three_units draws and netlists the amplifier's tail at
+Three planted faults test these parts. tail_three_units draws and netlists the amplifier's tail at
 three bias units: the model's I_TAIL falls from 8.0 to 3.05 uA and GM_PAIR from 45.1 to 21.4 uS
 (model bench run by hand on a patched copy), and phase_margin fails (36.7 degrees at tt, 1.0 V,
 and 12 of its 24 runs below 45 degrees). The model still followed the transistors there (a
 crossover of 520.2 against 541.3 kHz and 41.6 against 40.1 degrees at 1.2 V).
 logic_pgood_no_debounce raises pgood without its debounce, and the sequencer's bench fails in its
-two window-loss cases.
+two window-loss cases. model_cfb_into_out puts Cfb's current into the model's amplifier output
+past the mirror's pole, and the model's margin at 1.2 V and 10 mA comes out 29.3 degrees from the
+transistors' (model bench run by hand on a patched copy at tt).
 
 ## Use
 
@@ -146,7 +161,8 @@ two window-loss cases.
 | `make sim` | the whole macro waking up at the typical corner at 1.2 V, and its plot doc/wakeup_tt.png (vout, vin current, pgood) |
 | `make test` | what CI runs: the sequencer built for d_cosim, the core drawn, the generated string netlist checked, the unit tests, and `signoff run` on each configuration in signoff/ |
 | `make layout` | the drawn core, build/gds/ldo_core.gds, and its plot doc/ldo_core_layout.png |
-| `make model` | the model bench at tt: block runs, both load steps and loop sweeps, the model's parameters in build/model/spec/model/tt/model_parameters.txt |
+| `make model` | the model bench at tt: block runs, the load steps, loops and full drive of transistors and model, the model's parameters in build/model/spec/model/tt/model_parameters.txt |
+| `make model-parameters` | the model bench at tt, and its parameters copied to model/sarsen_rail_model_tt.svh |
 | `make logic` | the sequencer's bench around the model and its reset test, in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow, with its slack, violations and power |
 | `make datasheet` | `make model`, the model's wake-up with the sequencer, and the datasheet's plots in doc/ |

@@ -66,9 +66,9 @@ output discharge, which is held 32 cycles after the upper comparator clears.
 
 | Wake-up, 1 mA load, tt | Within 2% | pgood | Peak input current |
 |---|---|---|---|
-| 1.0 V, model with the sequencer | 89.3 us | 95.0 us | 24.7 mA |
-| 1.1 V, model with the sequencer | 97.1 us | 103.0 us | 24.5 mA |
-| 1.2 V, model with the sequencer | 105.0 us | 111.0 us | 24.5 mA |
+| 1.0 V, model with the sequencer | 89.3 us | 95.0 us | 24.3 mA |
+| 1.1 V, model with the sequencer | 97.1 us | 103.0 us | 24.2 mA |
+| 1.2 V, model with the sequencer | 105.0 us | 111.0 us | 24.2 mA |
 | 1.2 V, transistors (wakeup bench, extracted core) | 111.7 us | | 27.8 mA |
 
 The model rows come from the sequencer's bench (`make logic`), the transistor row from CI.
@@ -81,16 +81,32 @@ The model rows come from the sequencer's bench (`make logic`), the transistor ro
 
 ![loop gain](datasheet_loop.png)
 
-Both plots come from one model bench run at tt, 1.2 V and ESR 0 (`make datasheet`), which runs
-the transistor decks on the extracted core and the model on parameters taken from the same
-cells in the same run.
+Both plots come from one model bench run at tt and ESR 0 (`make datasheet`, which runs `make
+model`), which runs the transistor decks on the extracted core and the model on parameters taken
+from the same cells in the same run. The table gives every figure of that run. The load step is
+at 1.2 V; the loop is compared at 1.0 and 1.2 V and at both ends of the load range.
 
-| Figure, tt, 1.2 V | Transistors, extracted core | Model | Row |
+| Figure, tt, ESR 0 | Transistors, extracted core | Model | Row, figure against its bound |
 |---|---|---|---|
-| Undershoot, 100 uA to 10 mA | 5.374 mV | 5.341 mV | model_undershoot, 0.61% against 15% |
+| Undershoot, 100 uA to 10 mA, 1.2 V | 5.374 mV | 5.373 mV | model_undershoot, 0.014% against 15% |
 | Dip below the settled 10 mA level | none | none | model_dynamic_drop, 0% against 15% of the undershoot |
-| Crossover at 10 mA | 571.9 kHz | 528.9 kHz | model_crossover, 7.5% against 20% |
-| Phase margin at 10 mA | 69.4 deg | 67.7 deg | |
+| Time from the step's start to 90% of the drop | 1.413 us | 1.603 us | model_drop_time, 13.4% against 20% |
+| Crossover, 1.2 V, 10 mA | 571.9 kHz | 541.9 kHz | model_crossover, 5.2% against 20% |
+| Crossover, 1.2 V, 10 uA | 6.363 kHz | 6.503 kHz | model_crossover_1v2_10ua, 2.2% against 20% |
+| Crossover, 1.0 V, 10 mA | 607.4 kHz | 575.0 kHz | model_crossover_1v0_10ma, 5.3% against 20% |
+| Crossover, 1.0 V, 10 uA | 7.409 kHz | 7.624 kHz | model_crossover_1v0_10ua, 2.9% against 20% |
+| Phase margin, 1.2 V, 10 mA | 69.4 deg | 67.2 deg | model_phase_margin_1v2_10ma, 2.2 deg against 10 |
+| Phase margin, 1.2 V, 10 uA | 87.1 deg | 86.3 deg | model_phase_margin_1v2_10ua, 0.8 deg against 10 |
+| Phase margin, 1.0 V, 10 mA | 63.4 deg | 60.6 deg | model_phase_margin_1v0_10ma, 2.8 deg against 10 |
+| Phase margin, 1.0 V, 10 uA | 86.2 deg | 85.4 deg | model_phase_margin_1v0_10ua, 0.8 deg against 10 |
+| Pass current at full drive, output held at 0.5 V, 1.2 V | 26.40 mA | 26.97 mA | model_full_drive, 2.2% against 15% |
+| Parameters against the committed typical ones | | | model_parameters_drift, 0% against 1% |
+
+The step response is first order in both, so the dip below the settled level is none and the
+drop time carries the dynamics of the step. The transistor loop comes from the loop deck; the
+model's loop gain is taken from twelve tones at once, at harmonics of 40 kHz at 10 mA and of
+4 kHz at 10 uA, added where the string and Cfb sense the output, and its sign is checked at DC
+first, as the transistor loop's is positive there.
 
 ## Real-number model
 
@@ -111,22 +127,34 @@ Each node of the loop has its own equation. The pair's current follows a hyperbo
 the input, with the transconductance and the tail current measured. The mirror's diode node is
 fed by the pair and by Cfb's current, and the amplifier output is loaded by the static input
 that each output level needs, which carries its measured DC gain. The gate driver's
-large-signal transfer comes from a closed-loop DC sweep at fourteen loads, so the driver's current
-moves along its real curve through a load step, and the pass current follows it through the
-gate pole measured at each load. The pass device adds its output conductance and, near dropout,
-its triode region. The output network is the capacitor with its ESR, the string, the 12 uA
-minimum load and the discharge, solved implicitly each step. The ESL is left out (10 mA in 1 us
+large-signal transfer comes from a closed-loop DC sweep at fourteen loads at each setting, and the
+model takes the table of the setting that the selected tap gives (the 1.0 V table for the ramp's
+lower taps). Between rows the pass current is exponential in the amplifier output, as the
+driver is near weak inversion at light load. Above the table the transfer goes on to the
+driver's full drive at the amplifier's top, taken with the output held at 0.5 V and scaled to
+meet each table at its top, so outside soft mode the pass current is bounded by the driver
+itself (26.4 mA on the transistors at tt with the output at 0.5 V), not by the end of a table.
+The pass current follows the transfer through the gate pole measured at each load, and the
+pass device adds its output conductance and, near dropout, its triode region. The output
+network is the capacitor with its ESR, the string, the 12 uA minimum load and the discharge,
+solved implicitly each step. The ESL is left out (10 mA in 1 us
 across 1 nH is 10 uV). The bias starts after its measured start-up time while vin is above its
 measured least level, and the window comparators have the measured taps and hysteresis.
 
-The defaults are the typical corner's. `make model` runs the model bench at tt, which simulates
-the blocks through the same cells as every other bench (the extracted core among them), writes
-every parameter with its source into build/model/spec/model/tt/model_parameters.txt, and runs
-both load steps and both loop sweeps. A chip team can run the same bench at another corner with
-`signoff sim signoff/sarsen_rail.toml model --corner slow` and take that file's values. At slow
-it gave an undershoot within 0.7% of the transistors' (7.17 against 7.22 mV) and a crossover 11%
-low (394.5 against 444.4 kHz), with the model's phase margin 9 degrees high (91.7 against 82.3),
-so the model is closest at typical, where its rows hold it.
+`make model` runs the model bench at tt, which simulates the blocks through the same cells as
+every other bench (the extracted core among them), writes every parameter with its source into
+build/model/spec/model/tt/model_parameters.txt and as parameter overrides into
+sarsen_rail_model_tt.svh beside it, and runs the load steps, the loops and the full drive of both.
+The typical parameters are committed as model/sarsen_rail_model_tt.svh, which `make
+model-parameters` regenerates from that run. The sequencer's bench and the datasheet's wake-up
+take the model's parameters from this file (the sequencer's bench by defparam, since its
+testbench instantiates the model plainly), and the model bench prints the largest relative
+difference between its fresh parameters and the committed ones, table by table element, as
+model_parameters_drift. The defaults in the model file are a copy of the same values for users
+without the file. The same bench runs at another corner with `signoff sim
+signoff/sarsen_rail.toml model --corner fast`, and its run folder then holds that corner's file.
+At slow it stops (`no figure flag_threshold`), because ilim_h never rises in the soft-mode search
+there and the bench takes no stand-in for the flag's threshold.
 
 | Parameter | Typical | Taken from |
 |---|---|---|
@@ -136,9 +164,10 @@ so the model is closest at typical, where its rows hold it.
 | C_MIRROR, C_FB | 11.1 pF, 10.0 pF | mir's whole capacitance from its pole; the core's own cap_cmim, AC |
 | C_AMP_OUT | 73.5 fF | out's pole, 10 mA |
 | FB_POLE_HZ | 1.85 MHz | fb over the held output |
-| OPERATING | 14 rows | closed-loop DC sweep, 10 uA to 15 mA |
+| OPERATING_1V0, OPERATING_1V1, OPERATING_1V2 | 14 rows each | closed-loop DC sweep at each setting, 10 uA to 15 mA |
+| DRIVE, AMP_OUT_HEADROOM | 17 rows, 0.48 V | out held from 20 mV under the tables' tops to its top at full drive, output at 0.5 V |
 | PASS_LAMBDA, PASS_VDSAT_10MA | 0.083 /V, 0.26 V | pass device swept with its gate held at the 10 mA level |
-| I_SOFT_CAP, I_LIMIT_FLAG | 22.5 mA, 19.4 mA | soft mode swept down to 10 ohm; least load with ilim_h high |
+| I_SOFT_CAP, I_LIMIT_FLAG | 22.5 mA, 19.4 mA | soft mode swept down to 10 ohm; least load with ilim_h high (the bench fails if ilim_h never rises) |
 | R_STRING, I_MIN_LOAD, R_DISCHARGE | 398 kohm, 12.1 uA, 910 ohm | the core and pass device with the output held |
 | BIAS_START_NS, BIAS_VIN_MIN | 1.67 us, 1.08 V | bias transient from en_h, and on a slow vin ramp |
 | COMPARATOR_HYSTERESIS | 5.05 mV | comparator DC sweeps up and down |
