@@ -2,8 +2,9 @@
 """Real-number model against the transistors at one corner.
 
 The blocks are simulated through signoff's header and cells to give every parameter of the model,
-then the transistor load step and loop and the model's load step and loop run, and the figures
-of both are printed side by side.
+then the load step, the loop at each setting and load of LOOP_POINTS and the full drive run on the
+transistors and on the model, the figures of both are printed side by side, and last the drift of
+the fresh parameters from the committed typical ones.
 """
 import argparse
 import math
@@ -595,7 +596,7 @@ def main(argv=None):
 
         # the model
         binary = compile_model(bench, parameters, "model_loadstep", "tb/model/model_loadstep_tb.sv")
-        simulate(bench, binary, "model_loadstep", [f"+setting={setting_index}"])
+        simulate(bench, binary, "model_loadstep", [f"+setting={setting_index}", f"+vin={vdd:.6g}"])
         record = read_columns(os.path.join(folder, "model_loadstep.dat"), 2)
         model_under, model_drop, model_time = step_figures([r[0] for r in record], [r[1] for r in record])
         binary = compile_model(bench, parameters, "model_loop", "tb/model/model_loop_tb.sv")
@@ -603,12 +604,12 @@ def main(argv=None):
         for setting, load, base, amplitude in LOOP_POINTS:
             name = f"model_loop_{setting_tag(setting)}_{load}"
             log = simulate(bench, binary, name, [f"+setting={SETTINGS.index(setting)}", f"+load={spice_number(load):.6g}",
-                                                 f"+base={base:.6g}", f"+amplitude={amplitude:.6g}"])
+                                                 f"+base={base:.6g}", f"+amplitude={amplitude:.6g}", f"+vin={vdd:.6g}"])
             with open(os.path.join(folder, f"{name}.dat"), "w") as handle:
                 handle.writelines(line + "\n" for line in log.splitlines() if line.startswith("loop "))
             model_loop[setting, load] = phase_margin(*loop_points(log))
         binary = compile_model(bench, parameters, "model_drive", "tb/model/model_drive_tb.sv")
-        model_full = drive_current(simulate(bench, binary, "model_drive", [f"+setting={setting_index}"]))
+        model_full = drive_current(simulate(bench, binary, "model_drive", [f"+setting={setting_index}", f"+vin={vdd:.6g}"]))
 
         print(f"transistor_undershoot_mv = {transistor_under * 1e3:.4g}")
         print(f"model_undershoot_mv = {model_under * 1e3:.4g}")

@@ -31,7 +31,7 @@ module model_loadstep_tb;
   initial begin
     if (!$value$plusargs("setting=%d", setting) || setting < 0 || setting > 2)
       $fatal(1, "model_loadstep_tb: give +setting=0, 1 or 2 (1.0, 1.1 or 1.2 V)");
-    vin = 1.8;
+    if (!$value$plusargs("vin=%f", vin) || vin <= 0.0) $fatal(1, "model_loadstep_tb: give +vin=V");
     iload = 100.0e-6;
     bias_en = 1'b1;
     pass_en = 1'b1;

@@ -41,6 +41,7 @@ module model_loop_tb;
       default: return 64;
     endcase
   endfunction
+
   real out_before, sense_before, out_after, sense_after;
 
   // vout and sensed averaged over 10 us, read half a step after each model step
@@ -73,7 +74,7 @@ module model_loop_tb;
       turn_sin[k] = $sin(angle);
     end
 
-    vin = 1.8;
+    if (!$value$plusargs("vin=%f", vin) || vin <= 0.0) $fatal(1, "model_loop_tb: give +vin=V");
     iload = 100.0e-6;
     bias_en = 1'b1;
     pass_en = 1'b1;

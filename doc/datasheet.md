@@ -153,8 +153,11 @@ difference between its fresh parameters and the committed ones, table by table e
 model_parameters_drift. The defaults in the model file are a copy of the same values for users
 without the file. The same bench runs at another corner with `signoff sim
 signoff/sarsen_rail.toml model --corner fast`, and its run folder then holds that corner's file.
-At slow it stops (`no figure flag_threshold`), because ilim_h never rises in the soft-mode search
-there and the bench takes no stand-in for the flag's threshold.
+At fast every comparison stayed inside the bound that its row holds at tt (crossovers within
+6.2%, margins within 7.6 degrees, full drive 32.58 against 32.26 mA), and the parameters lay up
+to 219% from the typical ones (OPERATING_1V0), so the committed file serves tt alone. At slow the
+bench stops (`no figure flag_threshold`), because ilim_h never rises in the soft-mode search there
+and the bench takes no stand-in for the flag's threshold.
 
 | Parameter | Typical | Taken from |
 |---|---|---|
