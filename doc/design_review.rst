@@ -113,9 +113,14 @@ targets run on the schematic.
      - The power-down figure cannot see the sequencer's clock power (about 0.4 uA at 1 MHz),
        because d_cosim draws no current.
      - moderate
-     - The figure counts the analog supplies, vin and vcore, and says so; the datasheet will give
-       the flow's power estimate beside it.
-     - Powerdown bench (vin and vcore). The flow and its power report are not built yet (flow).
+     - The figure counts the analog supplies, vin and vcore, and says so. The flow's power
+       analysis gives the sequencer's vcore current in OFF beside it, in the datasheet and the
+       README.
+     - Row powerdown_current (vin and vcore), and figure off_current_ua of the flow bench: the
+       routed sequencer with only its clock toggling, at the slow Liberty (1.08 V, 125 C), draws
+       3.33 uA from vcore (``signoff sim signoff/sarsen_rail.toml flow --corner tt``), so the
+       macro draws about 3.69 uA with en low, over the 2 uA stretch limit. Leakage is 0.29 uA of
+       the sequencer's share and the clock network the rest, which the next stage gates in OFF.
    * - 10
      - Undershoot and PSRR are specified on the extracted core, but only phase_margin was in the
        core's own configuration.

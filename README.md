@@ -75,7 +75,8 @@ beside it.
 | Whole macro wakes to each setting with pgood | settled | 1 | 1 | every corner and setting | 1 |
 | Bias start-up (bias block, schematic) | at most 10 us | 2.3 us | 3.4 us | slow | |
 | Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uV | 62.4 uV | 74.9 uV | slow | |
-| Power-down current, fast and 105 C (stretch) | at most 2 uA | | 0.36 uA | fast, 105 C | |
+| Power-down current, fast and 105 C (stretch), analog supplies | at most 2 uA | | 0.36 uA | fast, 105 C | |
+| The same with the sequencer's 3.33 uA in OFF (flow, slow Liberty), not met | at most 2 uA | | 3.69 uA | | |
 
 The project's own rows, in the same run:
 
@@ -96,10 +97,12 @@ The project's own rows, in the same run:
 
 With no load the output settles within 1 ms and stays there: 0.50% above 1.2 V at slow and
 1.04% above at ff devices, 105 C and 1.98 V (rows noload_error and noload_drift). A minimum load
-of 10 uA inside the pass device block holds it there (doc/failures.md).
+of 10 uA inside the pass device block holds it there (Design failures, No load: output 2.8% high
+when hot).
 
 Each block's shortest bench was also run at the crossings of the specification's ranges that no
-CI corner holds, with the results in doc/crossings.md. Every row still missed, and every case
+CI corner holds, with the results in Crossings of the specification's ranges. Every row still
+missed, and every case
 of the design review still open, stands in signoff/pending with its reason. The wake-up at the
 typical corner, from `make sim`:
 
@@ -108,7 +111,7 @@ typical corner, from `make sim`:
 ## Model, sequencer and flow
 
 model/sarsen_rail_model.sv is the real-number SystemVerilog model that chip simulations use, and
-doc/datasheet.md describes it with its parameters. The bench model of signoff/sarsen_rail.toml
+the datasheet describes it with its parameters. The bench model of signoff/sarsen_rail.toml
 (scripts/model_bench.py, decks in tb/model/) simulates the blocks at the corner through the same
 cells as every other bench, the extracted core among them, takes every parameter of the model
 from those runs, and compares the model's load step, loop and full drive with the transistors'.
@@ -141,8 +144,17 @@ window, the input current and the output rules running throughout. All 20 pass (
 logic_bench, 0 failures), and the reset test in Icarus finds no unknown or floating output
 (row logic_reset, 0). `make flow` takes the sequencer through the kit's stock OpenROAD flow on
 sg13g2_stdcell at 1 MHz with the slow and fast Liberty and a 5% derate: no routing violation,
-197.5 ns of setup slack and 0.101 ns of hold slack (rows logic_route, logic_setup_slack,
-logic_hold_slack), and 4.24 uW at the typical Liberty (flow/README.md).
+198.09 ns of setup slack, 0.095 ns of hold slack and no slew, capacitance or fanout violation
+(rows logic_route, logic_setup_slack, logic_hold_slack, logic_electrical), and 4.67 uW at the
+typical Liberty with OpenSTA's default activity (flow/README.md). vsel is synchronised with en,
+so it must be stable from before en rises until en falls.
+
+With en low the sequencer sits in OFF with only its clock running. The flow's power analysis of
+the routed layout with that activity, at the slow Liberty (1.08 V, 125 C), gives 3.33 uA from
+vcore (figure off_current_ua of the flow bench, printed with no row). With the analog supplies'
+0.365 uA at fast and 105 C (row powerdown_current, which d_cosim cannot see the sequencer in), the
+macro draws about 3.69 uA with en low, over the 2 uA stretch limit. Gating the sequencer's clock
+in OFF is the next stage's work.
 
 Three planted faults test these parts. tail_three_units draws and netlists the amplifier's tail at
 three bias units: the model's I_TAIL falls from 8.0 to 3.05 uA and GM_PAIR from 45.1 to 21.4 uS
