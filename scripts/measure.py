@@ -163,6 +163,11 @@ def run_loop(folder):
     print(f"pm_deg = {pm:.4g}")
 
 
+def run_pgood(folder):
+    """The trips come from the deck; a trip read after a transient fall-back has no defined state."""
+    reject_transient_op(folder, "pgood")
+
+
 def run_loadstep(folder):
     rows = read_columns(os.path.join(folder, "loadstep.dat"), 2)
     time = [r[0] for r in rows]
@@ -221,11 +226,13 @@ def run_accuracy(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["loop", "loadstep", "wakeup", "accuracy"])
+    parser.add_argument("bench", choices=["loop", "loadstep", "wakeup", "accuracy", "pgood"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     arguments = parser.parse_args(argv)
     try:
-        {"loop": run_loop, "loadstep": run_loadstep, "wakeup": run_wakeup, "accuracy": run_accuracy}[arguments.bench](arguments.dir)
+        runs = {"loop": run_loop, "loadstep": run_loadstep, "wakeup": run_wakeup, "accuracy": run_accuracy,
+                "pgood": run_pgood}
+        runs[arguments.bench](arguments.dir)
     except (MeasureError, OSError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-* pgood: window trip points of the feedback string and pgood_comparator, vout swept up and down
+* pgood: window trip points of the feedback string and pgood_comparator, vout swept down and up
 
 .include ../spice/feedback_string.spice
 .include ../spice/pgood_comparator.spice
@@ -33,10 +33,11 @@ XBIAS vin_bias 0 bias_en_h pbias nbias bias_ok_h bias
 CWPB pbias 0 40f
 CWNB nbias 0 30f
 
-* vout from 0.9 to 1.1 of the setting and back as sw goes from 0 to 2, so one dc sweep covers
-* all four trips and every point starts from the last
+* vout from the setting down to 0.9 of it, up to 1.1 and back to the setting as sw goes from 0
+* to 4, so one dc sweep covers all four trips, every point starts from the last, and the sweep
+* starts where both windows are good
 VSW sw 0 dc 0
-BOUT vout_src 0 v = {0.9*vset} + {0.2*vset}*(1 - abs(v(sw) - 1))
+BOUT vout_src 0 v = {vset}*(1 + 0.1*(v(sw) < 1 ? -v(sw) : (v(sw) < 3 ? v(sw) - 2 : 4 - v(sw))))
 VSETMARK vset_mark 0 {vset}
 ROUT vout_src vout 1
 
@@ -77,7 +78,7 @@ XCMP vin_cmp 0 pbias vref uv ov cmp_en_h uv_ok_h ov_ok_h pgood_comparator
 * fb load, the error amplifier's vn device at its operating point
 VEACS ea_cs 0 1.1
 VEAOUT ea_out 0 0.7
-XFBL ea_out fb ea_cs ea_cs sg13_hv_pmos w=32u l=1.5u ng=8
+XFBL ea_out fb ea_cs ea_cs sg13_hv_pmos w=16u l=2u ng=4
 
 * status lines down to vcore
 XLDUV vin vcore 0 uv_ok_h uv_ok level_down
@@ -96,36 +97,38 @@ CINOV ov_ok 0 5f
 * At a trip the solution jumps branches, which took more than the default 50 iterations at fast
 .option itl1=1000 itl2=1000
 
-* Trip points come from one dc sweep, up and then down, in steps of 0.02% of the setting.
-* Each point starts from the last solution, so the comparators hold their state until the
-* hysteresis lets go, and a trip is read without the delay that a ramp adds. A transient ramp
-* was tried first and stalled at a trip in one run of ten (Design failures, power-good bench),
-* and a second dc sweep downwards failed in its own operating point at the top at fast.
+* Trip points come from one dc sweep in steps of 0.02% of the setting. Each point starts from
+* the last solution, so the comparators hold their state until the hysteresis lets go, and a
+* trip is read without the delay that a ramp adds. The sweep starts at the setting, where both
+* comparators sit far from a trip, because an operating point from scratch at 0.9 of the setting
+* fell back to ngspice's transient operating point. The measurement refuses any run with that
+* fall-back, since its state is not defined.
+.nodeset v(xcmp.us2)=0 v(xcmp.os2)=0 v(uv_ok_h)={vdd} v(ov_ok_h)={vdd}
+
 .control
-dc VSW 0 2 0.001
+dc VSW 0 4 0.002
 
 let vs = v(vset_mark)[0]
-let thr = 0.5*v(vin)[0]
-set vsv = $&vs
-set thr = $&thr
+let threshold = 0.5*v(vin)[0]
+set threshold = $&threshold
 
-* currents at the setting on the way up, uv_ok_h and ov_ok_h both high
-meas dc icmp find i(VICMP) at=0.5
-meas dc ibias find i(VIBIAS) at=0.5
+* currents at the setting, uv_ok_h and ov_ok_h both high
+meas dc icmp find i(VICMP) at=0
+meas dc ibias find i(VIBIAS) at=0
 let icmp_ua = 1e6*icmp
 let ibias_ua = 1e6*ibias
 echo "icmp_ua = $&icmp_ua"
 echo "ibias_ua = $&ibias_ua"
 
-* output rising, then falling
-meas dc vout_uv_rise find v(vout) when v(uv_ok_h)=$thr rise=1
-meas dc vout_ov_rise find v(vout) when v(ov_ok_h)=$thr fall=1
-meas dc uv_at_rise find v(uv) when v(uv_ok_h)=$thr rise=1
-meas dc ov_at_rise find v(ov) when v(ov_ok_h)=$thr fall=1
-meas dc vout_ov_fall find v(vout) when v(ov_ok_h)=$thr rise=1
-meas dc vout_uv_fall find v(vout) when v(uv_ok_h)=$thr fall=1
-meas dc ov_at_fall find v(ov) when v(ov_ok_h)=$thr rise=1
-meas dc uv_at_fall find v(uv) when v(uv_ok_h)=$thr fall=1
+* output falling, then rising through both windows, then falling
+meas dc vout_uv_fall find v(vout) when v(uv_ok_h)=$threshold fall=1
+meas dc uv_at_fall find v(uv) when v(uv_ok_h)=$threshold fall=1
+meas dc vout_uv_rise find v(vout) when v(uv_ok_h)=$threshold rise=1
+meas dc uv_at_rise find v(uv) when v(uv_ok_h)=$threshold rise=1
+meas dc vout_ov_rise find v(vout) when v(ov_ok_h)=$threshold fall=1
+meas dc ov_at_rise find v(ov) when v(ov_ok_h)=$threshold fall=1
+meas dc vout_ov_fall find v(vout) when v(ov_ok_h)=$threshold rise=1
+meas dc ov_at_fall find v(ov) when v(ov_ok_h)=$threshold rise=1
 
 let uv_fall_pct = 100*(vout_uv_fall/vs - 1)
 let uv_rise_pct = 100*(vout_uv_rise/vs - 1)

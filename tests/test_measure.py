@@ -237,3 +237,22 @@ def test_loop_prints_worst_margin_and_refuses_transient_op(tmp_path, capsys):
     assert float(printed.split("pm_deg = ")[1].split()[0]) == pytest.approx(expected, abs=0.5)
     with pytest.raises(measure.MeasureError):
         measure.run_loop(loop_folder(tmp_path, ["Note: Transient op started", "No. of Data Rows : 281"]))
+
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def pgood_folder(tmp_path, case):
+    with open(os.path.join(CASES, case)) as handle:
+        (tmp_path / "run.log").write_text(handle.read())
+    return str(tmp_path)
+
+
+def test_pgood_refuses_the_transient_fall_back(tmp_path):
+    # a tt run of the dc sweep, and one whose first point fell back to a transient operating point
+    measure.run_pgood(pgood_folder(tmp_path, "pgood_clean.log"))
+    assert measure.main(["pgood", "--dir", pgood_folder(tmp_path, "pgood_clean.log")]) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.run_pgood(pgood_folder(tmp_path, "pgood_transient_op.log"))
+    assert measure.main(["pgood", "--dir", pgood_folder(tmp_path, "pgood_transient_op.log")]) == 1
+    assert measure.main(["pgood", "--dir", str(tmp_path / "missing")]) == 1

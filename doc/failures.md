@@ -276,3 +276,33 @@ where the operating point fell back the loop gain made no sense. The fault is no
 whose loop runs converged at every corner and load and missed the row in 12 of 24 runs. The model
 bench's soft-mode search, a fresh operating point at each load, fell back as well with the fault
 planted, so it now runs as two dc sweeps.
+
+## Power-good bench: trips read after a transient operating point
+
+The power-good bench's dc sweep started from scratch at 0.9 of the setting, and in one of its 30
+runs at tt (1.1 V, mismatch sample 4) that first operating point failed gmin and source stepping
+and fell back to ngspice's transient operating point, whose state is not defined. The bench read
+its trips all the same, since only the loop and accuracy measurements refused the fall-back.
+Bisected operating points at fixed levels of vout, each started by nodesets from the last level
+that held the comparator's state, were tried first. At tt and 1.1 V the upper comparator's rising
+trip still fell back at 3 of its 14 levels, on both sides of the trip, with the iteration limit at
+100, 1000 or 10000, with 50 gmin or source steps, and with nodesets on every node of the comparator
+and its level_down, and a run took about 60 s, most of it in `reset`. Fix: the sweep starts at the
+setting, where both comparators sit far from a trip, falls to 0.9 of it, rises to 1.1 and comes
+back, and the bench's post script refuses any run that shows the fall-back. The fb load became
+the error amplifier's own input device (16u/2u, four fingers) instead of a 32u/1.5u device of
+eight fingers. In `signoff sim signoff/sarsen_rail.toml pgood` at each corner (10 samples, three
+settings, schematic) none of the 120 runs fell back. At tt and fast, where the old sweep was rerun
+for comparison, the worst figures are the old ones except the upper hysteresis at tt (4.944 mV
+before, 4.937 mV now):
+
+| Corner | uv_fall | uv_rise | ov_rise | ov_fall | uv hysteresis | ov hysteresis |
+|---|---|---|---|---|---|---|
+| tt | -5.93% | -4.05% | 5.91% | 3.97% | 4.83 mV | 4.94 mV |
+| slow | -6.13% | -3.95% | 6.07% | 3.87% | 6.54 mV | 6.49 mV |
+| fast | -5.83% | -4.15% | 5.81% | 4.09% | 3.90 mV | 3.99 mV |
+| slow_cold | -5.79% | -4.15% | 5.79% | 4.11% | 3.67 mV | 3.82 mV |
+
+A run takes 5 to 14 s of one core (tt 7.6 s, fast 13.7 s on a shared machine), about 18 minutes
+of CPU for the 120 runs of CI. With no figure left resting on the fall-back, the transient ramp
+is no longer listed.
