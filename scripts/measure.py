@@ -168,6 +168,11 @@ def run_pgood(folder):
     reject_transient_op(folder, "pgood")
 
 
+def run_softcap(folder):
+    """The cap and the flag come from the deck's sweep, refused after a transient fall-back."""
+    reject_transient_op(folder, "softcap")
+
+
 def run_loadstep(folder):
     rows = read_columns(os.path.join(folder, "loadstep.dat"), 2)
     time = [r[0] for r in rows]
@@ -226,12 +231,12 @@ def run_accuracy(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["loop", "loadstep", "wakeup", "accuracy", "pgood"])
+    parser.add_argument("bench", choices=["loop", "loadstep", "wakeup", "accuracy", "pgood", "softcap"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     arguments = parser.parse_args(argv)
     try:
         runs = {"loop": run_loop, "loadstep": run_loadstep, "wakeup": run_wakeup, "accuracy": run_accuracy,
-                "pgood": run_pgood}
+                "pgood": run_pgood, "softcap": run_softcap}
         runs[arguments.bench](arguments.dir)
     except (MeasureError, OSError) as error:
         print(f"measure: {error}", file=sys.stderr)

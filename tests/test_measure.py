@@ -256,3 +256,10 @@ def test_pgood_refuses_the_transient_fall_back(tmp_path):
         measure.run_pgood(pgood_folder(tmp_path, "pgood_transient_op.log"))
     assert measure.main(["pgood", "--dir", pgood_folder(tmp_path, "pgood_transient_op.log")]) == 1
     assert measure.main(["pgood", "--dir", str(tmp_path / "missing")]) == 1
+
+
+def test_softcap_refuses_the_transient_fall_back(tmp_path):
+    measure.run_softcap(pgood_folder(tmp_path, "pgood_clean.log"))
+    with pytest.raises(measure.MeasureError):
+        measure.run_softcap(pgood_folder(tmp_path, "pgood_transient_op.log"))
+    assert measure.main(["softcap", "--dir", str(tmp_path / "missing")]) == 1

@@ -306,3 +306,31 @@ before, 4.937 mV now):
 A run takes 5 to 14 s of one core (tt 7.6 s, fast 13.7 s on a shared machine), about 18 minutes
 of CPU for the 120 runs of CI. With no figure left resting on the fall-back, the transient ramp
 is no longer listed.
+
+## Soft-mode cap: the driver driven past the amplifier's reach
+
+The softcap bench drove the gate driver's input from a source at vdd less 0.1 V, but the error
+amplifier's output cannot rise above the common source of its pair, less the fb device's drop.
+The bench now instantiates ldo_core, so the core's own amplifier, string and Cfb drive the driver
+on the extracted core, with the 1.2 V tap, the bias and the pass device as before and the output
+held from 1.2 V down to 0. With the output held low, fb sits far below vref, the fb device
+sits in triode, and the amplifier's output reaches its top of 1.29 to 1.43 V (slow to
+slow_cold) in place of 1.52 to 1.88 V. The flag is judged wherever the amplifier's output lies
+within 50 mV of that top, which holds with the output below 0.92 to 1.11 V. The first operating
+point with the output at 0 fell back to ngspice's transient operating point and stalled in one tt
+sample, so the sweep now starts at 1.2 V with nodesets near regulation and itl1 at 1000, and the
+bench's post script refuses the fall-back. One run at tt and one at slow_cold still needed source
+stepping. From `signoff sim signoff/sarsen_rail.toml softcap` at each corner, 30 samples, before
+(the driver's schematic, its input at vdd less 0.1 V) and after (the extracted core):
+
+| Corner | softcap_current before | after | flag low, before | after |
+|---|---|---|---|---|
+| tt | 21.99 to 30.45 mA | 20.30 to 24.63 mA | 0 of 30 | 5 of 30 |
+| slow | 20.22 to 22.44 mA | 17.68 to 19.99 mA | 9 of 30 | 30 of 30 |
+| slow_cold | 14.31 to 20.61 mA | 14.16 to 20.41 mA | 1 of 30 | 1 of 30 |
+| fast | 24.27 to 37.92 mA | 22.81 to 29.71 mA | 0 of 30 | 1 of 30 |
+
+softcap_current keeps its margin to the specification's 50 mA. The flag still compares a fifth
+of the diode current with ten bias units (about 50 uA of driver current at tt, more when hot),
+and the amplifier's top now holds the driver to 59 to 67 uA at slow, so the flag never rises
+there. The row stays listed in signoff/pending.
