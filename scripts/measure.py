@@ -36,6 +36,10 @@ def read_columns(path, columns):
     return rows
 
 
+SIGN_TOLERANCE_DEG = 45
+LOOP_START_PHASE_DEG = 30
+
+
 def phase_margin(frequency, real, imag):
     """Phase margin and crossover of a loop gain T, given as real and imaginary parts.
 
@@ -44,6 +48,18 @@ def phase_margin(frequency, real, imag):
     """
     if not (len(frequency) == len(real) == len(imag)) or len(frequency) < 2:
         raise MeasureError("loop gain: unequal or short vectors")
+
+    # T of the wrong sign would read 180 degrees too much. A minimum-phase loop's phase is -90
+    # degrees times the slope of |T| in decades, so the first phase must lie near that.
+    first, second = math.hypot(real[0], imag[0]), math.hypot(real[1], imag[1])
+    if first <= 0 or second <= 0 or frequency[1] <= frequency[0] or frequency[0] <= 0:
+        raise MeasureError("loop gain: zero gain or frequencies out of order at the start")
+    slope = math.log(second / first) / math.log(frequency[1] / frequency[0])
+    start = math.degrees(math.atan2(imag[0], real[0]))
+    if abs(start - 90 * slope) > SIGN_TOLERANCE_DEG:
+        raise MeasureError(f"loop gain: phase {start:.1f} degrees at {frequency[0]:g} Hz where its "
+                           f"slope gives {90 * slope:.1f}; the sign of T is wrong")
+
     phase = []
     for re_part, im_part in zip(real, imag):
         angle = math.degrees(math.atan2(im_part, re_part))
@@ -88,7 +104,7 @@ def settle_time(time, volts, target, tolerance, start):
             entry = k + 1
             break
     if entry is None or time[entry] < start:
-        return 0.0
+        raise MeasureError("settle: the signal is within the band from before the start")
     # interpolate the entry between the last sample outside and the first inside
     t0, t1, v0, v1 = time[entry - 1], time[entry], volts[entry - 1], volts[entry]
     edge = target - tolerance if v0 < target else target + tolerance
@@ -145,17 +161,27 @@ def reject_transient_op(folder, bench):
                 raise MeasureError(f"{bench}: an operating point fell back to a transient one")
 
 
+# loads of the loop deck's foreach line, as they name its files
+LOOP_LOADS = ("10u", "32u", "100u", "320u", "1m", "3.2m", "10m")
+
+
 def run_loop(folder):
     reject_transient_op(folder, "loop")
-    files = sorted(glob.glob(os.path.join(folder, "loop_*.dat")))
-    if not files:
-        raise MeasureError("loop: no loop_*.dat written")
+    written = sorted(os.path.basename(path)[5:-4] for path in glob.glob(os.path.join(folder, "loop_*.dat")))
+    missing = [load for load in LOOP_LOADS if load not in written]
+    extra = [load for load in written if load not in LOOP_LOADS]
+    if missing or extra:
+        raise MeasureError(f"loop: loads missing {missing or 'none'}, unexpected {extra or 'none'}")
     margins = []
-    for path in files:
-        rows = read_columns(path, 4)
+    for load in LOOP_LOADS:
+        rows = read_columns(os.path.join(folder, f"loop_{load}.dat"), 4)
         frequency = [r[0] for r in rows]
+        start = math.degrees(math.atan2(rows[0][3], rows[0][1]))
+        if abs(start) > LOOP_START_PHASE_DEG:
+            raise MeasureError(f"loop_{load}: phase {start:.1f} degrees at {frequency[0]:g} Hz, "
+                               f"not within {LOOP_START_PHASE_DEG} degrees of zero")
         pm, fc = phase_margin(frequency, [r[1] for r in rows], [r[3] for r in rows])
-        name = os.path.basename(path)[5:-4]
+        name = load.replace(".", "p")
         print(f"pm_{name} = {pm:.4g}")
         print(f"fc_khz_{name} = {fc / 1e3:.4g}")
         margins.append((name, pm))

@@ -2,14 +2,15 @@
 .include ../spice/bias.spice
 .include ../spice/ldo_core.spice
 .include ../spice/pass_device.spice
+.include ../spice/level_shifter.spice
+.include ../spice/vcore_monitor.spice
 
 .param vset=1.2 esr=0
 .include core.inc
 
 * Break: a series source between the output and the sense side, closed at DC. The sense side
 * (string and Cfb) is tens of kilohms at the crossover against the output's fraction of an ohm,
-* so T = -v(vout)/v(vsense) holds; all 24 margins of the row matched those of the earlier 1 MH
-* break to 0.01 degree.
+* so T = -v(vout)/v(vsense) holds.
 Vinj vsense vout dc 0 ac 1
 
 * off-chip capacitor and load
@@ -25,16 +26,18 @@ Iload vout 0 dc 10u
 .option itl1=1000 noopiter
 .nodeset v(xc.out)=0.6 v(xc.mir)=0.7 v(gate)={vdd-0.65}
 
+* The sweep starts at 10 mHz, below the output pole at the lightest load, so that the
+* measurement can check that T starts near 0 degrees and has the sign of negative feedback.
 .control
 set noaskquit
 foreach il 10u 32u 100u 320u 1m 3.2m 10m
   alter iload dc = $il
-  ac dec 40 10 100meg
-  let tl = -v(vout)/v(vsense)
-  let tre = real(tl)
-  let tim = imag(tl)
+  ac dec 40 10m 100meg
+  let loop_gain = -v(vout)/v(vsense)
+  let loop_real = real(loop_gain)
+  let loop_imag = imag(loop_gain)
   set datafile = "loop_{$il}.dat"
-  wrdata $datafile tre tim
+  wrdata $datafile loop_real loop_imag
   destroy all
 end
 .endc

@@ -37,12 +37,28 @@ def test_phase_margin_two_pole(pole2):
     assert fc == pytest.approx(expected_fc, rel=0.02)
 
 
-def test_phase_margin_sign_matters():
-    # an inverted loop gain is positive feedback: its margin must read 180 degrees away
+def test_phase_margin_inverted_loop_fails():
+    # positive feedback: the same loop with its sign turned would read about 264 degrees
     frequency, real, imag = two_pole(1000, 100, 1e6)
-    pm, _ = measure.phase_margin(frequency, real, imag)
-    pm_inverted, _ = measure.phase_margin(frequency, [-r for r in real], [-i for i in imag])
-    assert abs(abs(pm_inverted - pm) - 180) < 1
+    measure.phase_margin(frequency, real, imag)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, [-r for r in real], [-i for i in imag])
+
+
+def test_phase_margin_inverted_above_the_dominant_pole_fails():
+    # swept from 0.01 Hz or from 10 Hz, above a dominant pole at 0.6 Hz, the margin is the same;
+    # inverted, both fail
+    def sweep(first, sign=1):
+        frequency = [first * 10 ** (k / 40) for k in range(40 * 9)]
+        values = [sign * 1e4 / ((1 + 1j * f / 0.6) * (1 + 1j * f / 2e6)) for f in frequency]
+        return frequency, [v.real for v in values], [v.imag for v in values]
+    expected_pm, expected_fc = exact_margin(1e4, 0.6, 2e6)
+    for first in (0.01, 10):
+        pm, fc = measure.phase_margin(*sweep(first))
+        assert pm == pytest.approx(expected_pm, abs=0.5)
+        assert fc == pytest.approx(expected_fc, rel=0.02)
+        with pytest.raises(measure.MeasureError):
+            measure.phase_margin(*sweep(first, -1))
 
 
 def test_phase_margin_three_pole():
@@ -112,6 +128,17 @@ def test_settle_time_counts_the_last_entry():
     time, volts = ramp_record(30e-6)
     volts = [v - 0.1 if 100e-6 <= t < 120e-6 else v for t, v in zip(time, volts)]
     assert measure.settle_time(time, volts, 1.2, 0.024, 10e-6) == pytest.approx(110e-6, rel=0.01)
+
+
+def test_settle_time_never_leaving_the_band_fails():
+    time = [k * 1e-7 for k in range(2001)]
+    volts = [1.2 + 0.001 * math.sin(t * 1e6) for t in time]
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, volts, 1.2, 0.024, 10e-6)
+    # within the band since 50 us, and the record starts at 100 us
+    time, volts = ramp_record(30e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, volts, 1.2, 0.024, 100e-6)
 
 
 def test_settle_time_outside_at_end_fails():
@@ -217,7 +244,9 @@ def test_accuracy_fails_on_missing_point_garble_or_transient_op(tmp_path):
 def loop_folder(tmp_path, log_lines, poles=(("10u", 3e5), ("10m", 1e7))):
     for path in tmp_path.glob("loop_*.dat"):
         path.unlink()
-    for name, pole2 in poles:
+    poles = dict(poles)
+    for name in measure.LOOP_LOADS:
+        pole2 = poles.get(name, 3e6)
         frequency, real, imag = two_pole(1000, 100, pole2)
         rows = [f"{f} {r} {f} {i}" for f, r, i in zip(frequency, real, imag)]
         (tmp_path / f"loop_{name}.dat").write_text("\n".join(rows) + "\n")
@@ -237,6 +266,41 @@ def test_loop_prints_worst_margin_and_refuses_transient_op(tmp_path, capsys):
     assert float(printed.split("pm_deg = ")[1].split()[0]) == pytest.approx(expected, abs=0.5)
     with pytest.raises(measure.MeasureError):
         measure.run_loop(loop_folder(tmp_path, ["Note: Transient op started", "No. of Data Rows : 281"]))
+
+
+def test_loop_fails_on_missing_extra_or_inverted_file(tmp_path):
+    folder = loop_folder(tmp_path, ["No. of Data Rows : 281"])
+    measure.run_loop(folder)
+    (tmp_path / "loop_3.2m.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.run_loop(folder)
+    folder = loop_folder(tmp_path, ["No. of Data Rows : 281"])
+    (tmp_path / "loop_20m.dat").write_text((tmp_path / "loop_10m.dat").read_text())
+    with pytest.raises(measure.MeasureError):
+        measure.run_loop(folder)
+    folder = loop_folder(tmp_path, ["No. of Data Rows : 281"])
+    rows = [line.split() for line in (tmp_path / "loop_1m.dat").read_text().split("\n") if line]
+    inverted = [f"{f} {-float(r)} {f} {-float(i)}" for f, r, _, i in rows]
+    (tmp_path / "loop_1m.dat").write_text("\n".join(inverted) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.run_loop(folder)
+
+
+def test_loop_refuses_a_record_that_starts_above_its_dominant_pole(tmp_path):
+    folder = loop_folder(tmp_path, ["No. of Data Rows : 281"])
+    frequency, real, imag = two_pole(1000, 0.5, 1e6)
+    rows = [f"{f} {r} {f} {i}" for f, r, i in zip(frequency, real, imag)]
+    (tmp_path / "loop_10u.dat").write_text("\n".join(rows) + "\n")
+    measure.phase_margin(frequency, real, imag)
+    with pytest.raises(measure.MeasureError):
+        measure.run_loop(folder)
+
+
+def test_loop_names_every_load(tmp_path, capsys):
+    measure.run_loop(loop_folder(tmp_path, ["No. of Data Rows : 281"]))
+    printed = capsys.readouterr().out
+    for name in ("10u", "32u", "100u", "320u", "1m", "3p2m", "10m"):
+        assert f"pm_{name} = " in printed
 
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")

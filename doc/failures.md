@@ -307,6 +307,48 @@ A run takes 5 to 14 s of one core (tt 7.6 s, fast 13.7 s on a shared machine), a
 of CPU for the 120 runs of CI. With no figure left resting on the fall-back, the transient ramp
 is no longer listed.
 
+## Phase margin: loop gain of the wrong sign
+
+The phase margin measurement added 180 degrees to the phase at the crossover whatever the phase
+of the loop gain at the start, so an inverted T (positive feedback) read 180 degrees more than
+its margin and passed (243 to 272 degrees for the 42 loops of the tt run below, inverted), and
+its unit test expected exactly that. The loop deck's sweep also started at 10 Hz,
+above the output pole at 10 uA, where T already stood at -86.6 degrees (tt), so a check on the
+first phase could not be made there. Fix: the measurement now fails when the first phase lies more
+than 45 degrees from the phase that the slope of |T| gives there for a minimum-phase loop (0 below
+the dominant pole, -90 above it), which keeps the model bench's loop, swept from 50 kHz,
+measurable. The loop deck sweeps from 10 mHz, and the loop bench also requires the phase there
+within 30 degrees of zero (it is 0 to -1 degree at tt). The loop bench now requires exactly the
+seven loads of the deck's sweep and fails on a missing or extra file, and it prints the 3.2 mA
+margin as pm_3p2m, since signoff ignored the name pm_3.2m (the worst margin always included it).
+The settling time of the wake-up measurement returned 0 for an output that never left its band;
+it now fails. None of the margins moved (table in the next section).
+
+## Loop bench: behavioural sources on the taps
+
+core.inc drove the fb taps and the window selects with behavioural sources at vin, in the deck
+that carries both phase_margin rows. It now drives every shifted control as the macro does, from
+an sg13g2_buf_1 on vcore through a level_shifter held by vcore_monitor, and takes its own vcore
+supply. core.inc serves the loop and accuracy decks, and both include the shifter and monitor
+files. The comment that all margins of the series-source break matched those of the earlier
+1 MH break named no run and was dropped. The worst margin of each run came out the same to 0.01
+degree in `signoff sim signoff/sarsen_rail.toml loop` at tt and slow_cold before and after, on
+the extracted core, and `signoff sim signoff/ldo_core.toml loop --corner tt` gives the same
+figures as the first:
+
+| Run | ESR 0, 1.0 V | 1.1 V | 1.2 V | ESR 0.1 ohm, 1.0 V | 1.1 V | 1.2 V |
+|---|---|---|---|---|---|---|
+| tt, behavioural taps | 63.41 | 66.50 | 69.37 | 83.56 | 86.01 | 87.31 |
+| tt, shifters and buffers | 63.41 | 66.50 | 69.37 | 83.56 | 86.01 | 87.31 |
+| slow_cold, behavioural taps | 55.35 | 58.16 | 60.96 | 75.29 | 77.80 | 80.12 |
+| slow_cold, shifters and buffers | 55.35 | 58.16 | 60.96 | 75.29 | 77.80 | 80.12 |
+
+In `signoff sim signoff/sarsen_rail.toml accuracy --corner tt` the nominal run gives 0.3585%
+before and after. The worst of the 30 samples moved from 1.314% to 1.134%, since the added
+devices take mismatch draws of their own ahead of the core's, so each sample draws the core anew.
+The loop runs take longer with the shifters and the three extra decades, about 20 s of one core
+each in place of 13 to 14 s at tt and slow_cold.
+
 ## Soft-mode cap: the driver driven past the amplifier's reach
 
 The softcap bench drove the gate driver's input from a source at vdd less 0.1 V, but the error
