@@ -4,8 +4,6 @@
 .include ../spice/bias.spice
 .include ../spice/ldo_core.spice
 .include ../spice/pass_device.spice
-.include ../spice/level_shifter.spice
-.include ../spice/vcore_monitor.spice
 
 .param vset=1.2 esr=0
 .include core.inc

@@ -326,15 +326,13 @@ it now fails. None of the margins moved (table in the next section).
 
 ## Loop bench: behavioural sources on the taps
 
-core.inc drove the fb taps and the window selects with behavioural sources at vin, in the deck
-that carries both phase_margin rows. It now drives every shifted control as the macro does, from
-an sg13g2_buf_1 on vcore through a level_shifter held by vcore_monitor, and takes its own vcore
-supply. core.inc serves the loop and accuracy decks, and both include the shifter and monitor
-files. The comment that all margins of the series-source break matched those of the earlier
-1 MH break named no run and was dropped. The worst margin of each run came out the same to 0.01
-degree in `signoff sim signoff/sarsen_rail.toml loop` at tt and slow_cold before and after, on
-the extracted core, and `signoff sim signoff/ldo_core.toml loop --corner tt` gives the same
-figures as the first:
+core.inc drives the fb taps and the window selects with behavioural sources at vin, in the deck
+that carries both phase_margin rows. We drove every shifted control as the macro does instead,
+from an sg13g2_buf_1 on vcore through a level_shifter held by vcore_monitor, with a vcore supply
+of its own, in core.inc, which serves the loop and accuracy decks. The worst margin of each run
+came out the same to 0.01 degree in `signoff sim signoff/sarsen_rail.toml loop` at tt and
+slow_cold, on the extracted core, and `signoff sim signoff/ldo_core.toml loop --corner tt` gave
+the same figures as the first:
 
 | Run | ESR 0, 1.0 V | 1.1 V | 1.2 V | ESR 0.1 ohm, 1.0 V | 1.1 V | 1.2 V |
 |---|---|---|---|---|---|---|
@@ -343,11 +341,20 @@ figures as the first:
 | slow_cold, behavioural taps | 55.35 | 58.16 | 60.96 | 75.29 | 77.80 | 80.12 |
 | slow_cold, shifters and buffers | 55.35 | 58.16 | 60.96 | 75.29 | 77.80 | 80.12 |
 
-In `signoff sim signoff/sarsen_rail.toml accuracy --corner tt` the nominal run gives 0.3585%
-before and after. The worst of the 30 samples moved from 1.314% to 1.134%, since the added
-devices take mismatch draws of their own ahead of the core's, so each sample draws the core anew.
-The loop runs take longer with the shifters and the three extra decades, about 20 s of one core
-each in place of 13 to 14 s at tt and slow_cold.
+In `signoff sim signoff/sarsen_rail.toml accuracy --corner tt` the nominal run gave 0.3585%
+either way, and the worst of the 30 samples moved from 1.314% to 1.134%, since the added devices
+take mismatch draws of their own ahead of the core's. The planted tail fault (three bias units)
+still failed phase_margin at tt, slow and fast, but at slow_cold 5 of its 6 loop runs fell back
+to ngspice's transient operating point, so the row would read not measured instead of failed.
+With the behavioural sources both runs at slow_cold and 1.1 V converge (33.6 and 51.4 degrees).
+None of these cured the two runs at slow_cold and 1.1 V with the shifters: nodesets on every
+shifter's output and latch (all six runs of the corner fell back), nodesets on hold_h and the
+monitor's detector, nodesets on the shifter outputs alone (one of two fell back), direct Newton
+iterations before gmin stepping with and without the latch nodesets, and itl1 at 5000 with a gmin
+factor of 3.
+core.inc therefore keeps the behavioural sources, and the change stays listed in signoff/pending.
+The comment that all margins of the series-source break matched those of the earlier 1 MH break
+named no run and was dropped, and the loop vectors got whole-word names.
 
 ## Soft-mode cap: the driver driven past the amplifier's reach
 
