@@ -350,8 +350,9 @@ With the behavioural sources both runs at slow_cold and 1.1 V converge (33.6 and
 None of these cured the two runs at slow_cold and 1.1 V with the shifters: nodesets on every
 shifter's output and latch (all six runs of the corner fell back), nodesets on hold_h and the
 monitor's detector, nodesets on the shifter outputs alone (one of two fell back), direct Newton
-iterations before gmin stepping with and without the latch nodesets, and itl1 at 5000 with a gmin
-factor of 3.
+iterations before gmin stepping with and without the latch nodesets, itl1 at 5000 with a gmin
+factor of 3, source stepping alone, and 100 steps of true gmin stepping (both runs fell back in
+the last two).
 core.inc therefore keeps the behavioural sources, and the change stays listed in signoff/pending.
 The comment that all margins of the series-source break matched those of the earlier 1 MH break
 named no run and was dropped, and the loop vectors got whole-word names.
