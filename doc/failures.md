@@ -344,3 +344,111 @@ committed parameters. With the sequencer changed in a scratch copy to leave soft
 current 28.01 mA above the soft cap's 24.72 mA"), and input_current failed with 28.0 mA in
 wake_1v0. The bench's own soft-mode check failed in the same wake-ups. The clean sequencer peaks
 at 24.3 mA.
+
+## Power-good bench: trips read after a transient operating point
+
+The power-good bench's dc sweep started from scratch at 0.9 of the setting, and in one of its 30
+runs at tt (1.1 V, mismatch sample 4) that first operating point failed gmin and source stepping
+and fell back to ngspice's transient operating point, whose state is not defined. The bench read
+its trips all the same, since only the loop and accuracy measurements refused the fall-back.
+Bisected operating points at fixed levels of vout, each started by nodesets from the last level
+that held the comparator's state, were tried first. At tt and 1.1 V the upper comparator's rising
+trip still fell back at 3 of its 14 levels, on both sides of the trip, with the iteration limit at
+100, 1000 or 10000, with 50 gmin or source steps, and with nodesets on every node of the comparator
+and its level_down, and a run took about 60 s, most of it in `reset`. Fix: the sweep starts at the
+setting, where both comparators sit far from a trip, falls to 0.9 of it, rises to 1.1 and comes
+back, and the bench's post script refuses any run that shows the fall-back. The fb load became
+the error amplifier's own input device (16u/2u, four fingers) instead of a 32u/1.5u device of
+eight fingers. In `signoff sim signoff/sarsen_rail.toml pgood` at each corner (10 samples, three
+settings, schematic) none of the 120 runs fell back. At tt and fast, where the old sweep was rerun
+for comparison, the worst figures are the old ones except the upper hysteresis at tt (4.944 mV
+before, 4.937 mV now):
+
+| Corner | uv_fall | uv_rise | ov_rise | ov_fall | uv hysteresis | ov hysteresis |
+|---|---|---|---|---|---|---|
+| tt | -5.93% | -4.05% | 5.91% | 3.97% | 4.83 mV | 4.94 mV |
+| slow | -6.13% | -3.95% | 6.07% | 3.87% | 6.54 mV | 6.49 mV |
+| fast | -5.83% | -4.15% | 5.81% | 4.09% | 3.90 mV | 3.99 mV |
+| slow_cold | -5.79% | -4.15% | 5.79% | 4.11% | 3.67 mV | 3.82 mV |
+
+A run takes 5 to 14 s of one core (tt 7.6 s, fast 13.7 s on a shared machine), about 18 minutes
+of CPU for the 120 runs of CI. With no figure left resting on the fall-back, the transient ramp
+is no longer listed.
+
+## Phase margin: loop gain of the wrong sign
+
+The phase margin measurement added 180 degrees to the phase at the crossover whatever the phase
+of the loop gain at the start, so an inverted T (positive feedback) read 180 degrees more than
+its margin and passed (243 to 272 degrees for the 42 loops of the tt run below, inverted), and
+its unit test expected exactly that. The loop deck's sweep also started at 10 Hz,
+above the output pole at 10 uA, where T already stood at -86.6 degrees (tt), so a check on the
+first phase could not be made there. Fix: the measurement now fails when the first phase lies more
+than 45 degrees from the phase that the slope of |T| gives there for a minimum-phase loop (0 below
+the dominant pole, -90 above it), which keeps the model bench's loop, swept from 50 kHz,
+measurable. The loop deck sweeps from 10 mHz, and the loop bench also requires the phase there
+within 30 degrees of zero (it is 0 to -1 degree at tt). The loop bench now requires exactly the
+seven loads of the deck's sweep and fails on a missing or extra file, and it prints the 3.2 mA
+margin as pm_3p2m, since signoff ignored the name pm_3.2m (the worst margin always included it).
+The settling time of the wake-up measurement returned 0 for an output that never left its band;
+it now fails. None of the margins moved (table in the next section).
+
+## Loop bench: behavioural sources on the taps
+
+core.inc drives the fb taps and the window selects with behavioural sources at vin, in the deck
+that carries both phase_margin rows. We drove every shifted control as the macro does instead,
+from an sg13g2_buf_1 on vcore through a level_shifter held by vcore_monitor, with a vcore supply
+of its own, in core.inc, which serves the loop and accuracy decks. The worst margin of each run
+came out the same to 0.01 degree in `signoff sim signoff/sarsen_rail.toml loop` at tt and
+slow_cold, on the extracted core, and `signoff sim signoff/ldo_core.toml loop --corner tt` gave
+the same figures as the first:
+
+| Run | ESR 0, 1.0 V | 1.1 V | 1.2 V | ESR 0.1 ohm, 1.0 V | 1.1 V | 1.2 V |
+|---|---|---|---|---|---|---|
+| tt, behavioural taps | 63.41 | 66.50 | 69.37 | 83.56 | 86.01 | 87.31 |
+| tt, shifters and buffers | 63.41 | 66.50 | 69.37 | 83.56 | 86.01 | 87.31 |
+| slow_cold, behavioural taps | 55.35 | 58.16 | 60.96 | 75.29 | 77.80 | 80.12 |
+| slow_cold, shifters and buffers | 55.35 | 58.16 | 60.96 | 75.29 | 77.80 | 80.12 |
+
+In `signoff sim signoff/sarsen_rail.toml accuracy --corner tt` the nominal run gave 0.3585%
+either way, and the worst of the 30 samples moved from 1.314% to 1.134%, since the added devices
+take mismatch draws of their own ahead of the core's. The planted tail fault (three bias units)
+still failed phase_margin at tt, slow and fast, but at slow_cold 5 of its 6 loop runs fell back
+to ngspice's transient operating point, so the row would read not measured instead of failed.
+With the behavioural sources both runs at slow_cold and 1.1 V converge (33.6 and 51.4 degrees).
+None of these cured the two runs at slow_cold and 1.1 V with the shifters: nodesets on every
+shifter's output and latch (all six runs of the corner fell back), nodesets on hold_h and the
+monitor's detector, nodesets on the shifter outputs alone (one of two fell back), direct Newton
+iterations before gmin stepping with and without the latch nodesets, itl1 at 5000 with a gmin
+factor of 3, source stepping alone, and 100 steps of true gmin stepping (both runs fell back in
+the last two).
+core.inc therefore keeps the behavioural sources, and the change stays listed in signoff/pending.
+The comment that all margins of the series-source break matched those of the earlier 1 MH break
+named no run and was dropped, and the loop vectors got whole-word names.
+
+## Soft-mode cap: the driver driven past the amplifier's reach
+
+The softcap bench drove the gate driver's input from a source at vdd less 0.1 V, but the error
+amplifier's output cannot rise above the common source of its pair, less the fb device's drop.
+The bench now instantiates ldo_core, so the core's own amplifier, string and Cfb drive the driver
+on the extracted core, with the 1.2 V tap, the bias and the pass device as before and the output
+held from 1.2 V down to 0. With the output held low, fb sits far below vref, the fb device
+sits in triode, and the amplifier's output reaches its top of 1.29 to 1.43 V (slow to
+slow_cold) in place of 1.52 to 1.88 V. The flag is judged wherever the amplifier's output lies
+within 50 mV of that top, which holds with the output below 0.92 to 1.11 V. The first operating
+point with the output at 0 fell back to ngspice's transient operating point and stalled in one tt
+sample, so the sweep now starts at 1.2 V with nodesets near regulation and itl1 at 1000, and the
+bench's post script refuses the fall-back. One run at tt and one at slow_cold still needed source
+stepping. From `signoff sim signoff/sarsen_rail.toml softcap` at each corner, 30 samples, before
+(the driver's schematic, its input at vdd less 0.1 V) and after (the extracted core):
+
+| Corner | softcap_current before | after | flag low, before | after |
+|---|---|---|---|---|
+| tt | 21.99 to 30.45 mA | 20.30 to 24.63 mA | 0 of 30 | 5 of 30 |
+| slow | 20.22 to 22.44 mA | 17.68 to 19.99 mA | 9 of 30 | 30 of 30 |
+| slow_cold | 14.31 to 20.61 mA | 14.16 to 20.41 mA | 1 of 30 | 1 of 30 |
+| fast | 24.27 to 37.92 mA | 22.81 to 29.71 mA | 0 of 30 | 1 of 30 |
+
+softcap_current keeps its margin to the specification's 50 mA. The flag still compares a fifth
+of the diode current with ten bias units (about 50 uA of driver current at tt, more when hot),
+and the amplifier's top now holds the driver to 59 to 67 uA at slow, so the flag never rises
+there. The row stays listed in signoff/pending.
