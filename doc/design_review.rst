@@ -42,7 +42,8 @@ targets run on the schematic.
        output pole 0.52, 0.38, 0.39, the mirror pole 0.61, 0.52, 0.47, the gate pole 0.126,
        2.44, 11.1 and the fb pole 1.45, 1.45, 1.27; at fast 0.84, 0.59, 0.54, then 0.95, 0.87,
        0.71, then 0.141, 2.06, 11.4 and 2.25, 2.20, 1.87. The output and mirror poles sit in the
-       crossover band rather than 3 times above it, yet the loop keeps its margin (case 1).
+       crossover band rather than 3 times above it, yet the loop keeps its margin (case 1), so the
+       budget stays unmet and is listed in signoff/pending (review_pole_spacing).
    * - 3
      - The pass pull-up was off in OFF and nothing held the gate, so with vcore absent and vin at
        1.98 V a floating shifter could turn the pass device on (120 to 180 mA).
@@ -147,14 +148,12 @@ targets run on the schematic.
        window taps, 0.6% for half the hysteresis, and 0.6% (3 mV at the 0.5 V input) for the
        comparator offset at 3 sigma.
      - Rows pgood_uv_fall, pgood_uv_rise, pgood_ov_rise, pgood_ov_fall and the two hysteresis
-       rows, pgood bench (vout swept up and back down in one dc sweep) at every corner and setting
-       with 10 mismatch samples. In ``signoff run signoff/sarsen_rail.toml``, at tt: lower trips -5.93% to -4.05%, upper
-       trips 3.97% to 5.91%, hysteresis 4.8 to 5.3 mV. Over all corners the trips stay within
-       -6.13% to -3.95% and 3.87% to 6.07%, and the hysteresis runs from 3.7 mV (slow_cold) to
-       6.5 mV (slow). Some trips converge only through ngspice's transient operating point,
-       which signoff notes. A transient ramp in
-       their place stalled at a trip in 16 of 30 runs (doc/failures.md), so it is listed in
-       signoff/pending.
+       rows, pgood bench at every corner and setting with 10 mismatch samples. One dc sweep takes
+       vout from the setting down to 0.9 of it, up to 1.1 and back, and the bench refuses a run
+       whose operating point fell back to ngspice's transient one. In ``signoff sim`` at each
+       corner none of the 120 runs fell back, and over all corners the trips stay within -6.13%
+       to -3.95% and 3.87% to 6.07%, with hysteresis from 3.7 mV (slow_cold) to 6.5 mV (slow)
+       (Design failures, Power-good bench: trips read after a transient operating point).
    * - 13
      - Cfb as one 10 pF cap_cmim is about 6640 um2, over the 5625 um2 that the kit's deck allows
        in one MIM device (MIM.g), and past the PCell's 8 pF, so the drawn core would fail drc.

@@ -34,11 +34,17 @@ part of CI. The lists can be narrowed on the command line, for example
 target run in parts in this way. The pgood and error_amp benches changed while the runs were
 made, so they were run again, and the table gives the later runs. The error_amp bench changed
 once more, to hold vout with its source alone, and its four crossings were run again with it
-(the gain at slow_cold_1v98 rose from 44.1 to 45.4 dB; the rest moved by 0.1 dB or less).
+(the gain at slow_cold_1v98 rose from 44.1 to 45.4 dB; the rest moved by 0.1 dB or less). Later
+the pgood bench moved to a sweep that starts at the setting and refuses a transient operating
+point, and the softcap bench to the core's own amplifier driving the driver. Both were run again
+at the four crossings (`make crossings CROSSING_BENCHES="softcap pgood"`). The trips moved by
+0.1 mV of hysteresis at most, while the soft-mode cap fell by 2 to 5 mA, since the amplifier
+cannot drive the driver as high as the old bench's source did, and the flag now misses at
+fast_hot_1v62 as well.
 
 The benches are bias, shifters (level_shifter, vcore_monitor, level_down), pgood (feedback string
-and pgood_comparator, nominal sample, 1.0, 1.1 and 1.2 V), softcap (gate driver and pass device,
-nominal sample), loop, accuracy (nominal sample), loadstep, psrr, noload, sequencing, error_amp,
+and pgood_comparator, nominal sample, 1.0, 1.1 and 1.2 V), softcap (the extracted core driving the
+pass device, nominal sample), loop, accuracy (nominal sample), loadstep, psrr, noload, sequencing, error_amp,
 and wakeup (the whole macro with its sequencer, 1.2 V).
 
 A few things should be noted when reading the results:
@@ -66,14 +72,14 @@ nominal sample only.
 | shifters | fast_hot_1v62 | hold 1, monitor 27.2 nA, shifter 0.21 nA, delay 2.39 ns | met |
 | shifters | fast_rc_wcs | hold 1, monitor 71.9 nA, shifter 0.05 nA, delay 1.18 ns | met |
 | shifters | slow_rc_bcs | hold 1, monitor 20.9 nA, shifter 0.05 nA, delay 3.30 ns | met |
-| pgood | slow_cold_1v98 | uv trips -5.57 to -4.39%, ov trips 4.37 to 5.71%, hysteresis 4.0 and 4.0 mV | met |
+| pgood | slow_cold_1v98 | uv trips -5.57 to -4.39%, ov trips 4.37 to 5.71%, hysteresis 4.0 to 4.1 mV | met |
 | pgood | fast_hot_1v62 | uv trips -5.89 to -4.25%, ov trips 4.21 to 6.05%, hysteresis 6.4 to 6.5 mV | met |
 | pgood | fast_rc_wcs | uv trips -5.55 to -4.41%, ov trips 4.39 to 5.69%, hysteresis 3.8 to 3.9 mV | met |
-| pgood | slow_rc_bcs | uv trips -5.97 to -4.25%, ov trips 4.23 to 6.15%, hysteresis 6.7 to 7.0 mV | met |
-| softcap | slow_cold_1v98 | cap 22.9 mA, ilim_h flag 1 | met |
-| softcap | fast_hot_1v62 | cap 29.5 mA, ilim_h flag 1 | met |
-| softcap | fast_rc_wcs | cap 24.4 mA, ilim_h flag 1 | met |
-| softcap | slow_rc_bcs | cap 24.7 mA, ilim_h flag 0 | flag missed |
+| pgood | slow_rc_bcs | uv trips -5.97 to -4.25%, ov trips 4.23 to 6.15%, hysteresis 6.7 to 6.9 mV | met |
+| softcap | slow_cold_1v98 | cap 20.6 mA, ilim_h flag 1 | met |
+| softcap | fast_hot_1v62 | cap 24.9 mA, ilim_h flag 0 | flag missed |
+| softcap | fast_rc_wcs | cap 21.9 mA, ilim_h flag 1 | met |
+| softcap | slow_rc_bcs | cap 22.9 mA, ilim_h flag 0 | flag missed |
 | loop | slow_cold_1v98 | worst phase margin 58.7 deg (1.0 V, ESR 0, 10 mA, crossover 717 kHz) | met |
 | loop | fast_hot_1v62 | worst phase margin 76.6 deg (1.0 V, ESR 0) | met |
 | loop | fast_rc_wcs | worst phase margin 61.1 deg (1.0 V, ESR 0, 10 mA, crossover 702 kHz) | met |
@@ -121,7 +127,7 @@ bias units against a fifth of the diode current, and the low rppd raises each un
 (1.12 uA at slow), so the threshold moves up to about 75 uA of driver current and the copy stays
 short (sense at 0.23 V against a 0.81 V trip). This is the same cause as the flag's misses in
 mismatch samples at slow, and here the nominal sample misses. The pass current itself stays at
-24.7 mA, below the cap, and the wake-up at this crossing settled with 25.0 mA of inrush. A 10 mA
+24.7 mA (22.9 mA with the core's own amplifier driving the driver), below the cap, and the wake-up at this crossing settled with 25.0 mA of inrush. A 10 mA
 sink through the wake-up is the case in which the sequencer most needs the flag, and it was run
 too (`signoff sim tb/review.toml wakeup --corner slow_rc_bcs --at vset=1.2 --at rload=120`).
 The output reached 1.2 V within 2% in 123.1 us with 25.0 mA of inrush, and pgood was asserted.

@@ -452,3 +452,27 @@ softcap_current keeps its margin to the specification's 50 mA. The flag still co
 of the diode current with ten bias units (about 50 uA of driver current at tt, more when hot),
 and the amplifier's top now holds the driver to 59 to 67 uA at slow, so the flag never rises
 there. The row stays listed in signoff/pending.
+
+## Sequencer bench: pgood and discharge checks that could not fail
+
+Two checks of the sequencer's bench passed whatever the sequencer did. In en_drop_mid_ramp the
+case counted the edges until pgood fell, but pgood is low all through RAMP, so the count was met
+at once. In reenable_lower the check that dis was asserted counted from the first OFF cycle, where
+dis is always high. Fix: en_drop_mid_ramp requires pgood low from en rising until after the drop,
+count_edges_to_off measures pgood's fall only when pgood was high at the call, and reenable_lower
+counts dis only while the pass device is on (SETTLE) and requires dis low when pgood rises. Each
+was shown able to fail on a scratch copy of the RTL, never committed: pgood raised in RAMP gave
+"pgood high on 53 cycles", pgood without its en gate gave "pgood low only after 3 edges" in
+en_drop_in_on, the SETTLE term taken out of dis gave "dis never asserted with the pass device on",
+and dis held into the first ON cycle gave "dis still high when pgood rose" (`make logic`).
+
+## Comments and documents that contradicted the design
+
+A read of the tree against its netlists and runs found figures that disagreed. The error
+amplifier's comment gave the pair a W/L of 21 and 48 um2, where it is 16u/2u (W/L 8, 32 um2), and
+its mirror 80 uS where the model bench at tt measures 60.9 uS. The string's source impedance at fb
+was 110 kohm in the generated string's comment and 97 kohm elsewhere; R_STRING of 398 kohm (model
+bench at tt) gives 97 kohm at the 1.2 V tap. The discharge was given as 1.3 mA at 1 V, where
+910 ohm gives 1.1 mA. The planted tail fault left "ten bias units" in the comments that it
+patched. Each is mended, and the README's wake-up plot, which showed the extracted core under a
+title that said schematic, was redrawn by `make sim`.
