@@ -421,6 +421,12 @@ monitor's detector, nodesets on the shifter outputs alone (one of two fell back)
 iterations before gmin stepping with and without the latch nodesets, itl1 at 5000 with a gmin
 factor of 3, source stepping alone, and 100 steps of true gmin stepping (both runs fell back in
 the last two).
+A tail fault of four or of five units in place of three, with the shifters, fell back at
+slow_cold in 5 of 6 runs as well (`signoff sim signoff/sarsen_rail.toml loop --corner slow_cold`
+on patched copies), at the 1 mA and 10 mA loads. In those runs ngspice's gmin stepping drove the
+string's rppd units past their model's vmax, which suggests that the stepping pulls the shifters'
+latches down and turns the tap switches off, so fb floats, while the behavioural sources hold the
+switch gates up throughout.
 core.inc therefore keeps the behavioural sources, and the change stays listed in signoff/pending.
 The comment that all margins of the series-source break matched those of the earlier 1 MH break
 named no run and was dropped, and the loop vectors got whole-word names.
