@@ -49,9 +49,9 @@ extra rules included), matches LVS with 307 devices, and holds phase_margin on t
 at every corner. Every bench of signoff/sarsen_rail.toml that instantiates ldo_core, which holds
 all of the specification's rows, simulates the same extraction (capacitance only, 892 fF of
 wiring) in place of the core's schematic. The other blocks are not drawn yet and stay schematic.
-Three block benches of our own include blocks inside the core by their own files and so stay
-schematic too: error_amp (the amplifier), softcap (the gate driver) and pgood (the string with
-the comparators).
+Two block benches of our own include blocks inside the core by their own files and so stay
+schematic too: error_amp (the amplifier) and pgood (the string with the comparators). The softcap
+bench instantiates the core, so the extracted amplifier drives the gate driver there.
 
 ## Results
 
