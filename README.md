@@ -171,10 +171,11 @@ transistors' (model bench run by hand on a patched copy at tt).
 | Command | What it does |
 |---|---|
 | `make sim` | the whole macro waking up at the typical corner at 1.2 V, and its plot doc/wakeup_tt.png (vout, vin current, pgood) |
-| `make test` | what CI runs: the sequencer built for d_cosim, the core drawn, the generated string netlist checked, the unit tests, and `signoff run` on each configuration in signoff/ |
+| `make test` | what CI runs: the sequencer built for d_cosim, the core drawn, the generated string netlist checked, the lint, the unit tests, and `signoff run` on each configuration in signoff/ |
 | `make layout` | the drawn core, build/gds/ldo_core.gds, and its plot doc/ldo_core_layout.png |
 | `make model` | the model bench at tt: block runs, the load steps, loops and full drive of transistors and model, the model's parameters in build/model/spec/model/tt/model_parameters.txt |
 | `make model-parameters` | the model bench at tt, and its parameters copied to model/sarsen_rail_model_tt.svh |
+| `make lint` | Verilator's lint of the model and the sequencer, every warning enabled |
 | `make logic` | the sequencer's bench around the model and its reset test, in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow, with its slack, violations and power |
 | `make datasheet` | `make model`, the model's wake-up with the sequencer, and the datasheet's plots in doc/ |
@@ -182,7 +183,7 @@ transistors' (model bench run by hand on a patched copy at tt).
 | `make crossings` | each block's shortest bench at the crossings of the ranges, results kept in build/crossings |
 
 `make sim` and `make test` install the Python packages they use from requirements.txt. Besides
-those, the project needs ngspice, Icarus Verilog, KLayout's Python module in `$PYTHON_EXE`
+those, the project needs ngspice, Icarus Verilog, Verilator, KLayout's Python module in `$PYTHON_EXE`
 (for the layout script), Yosys and OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, and
 the IHP SG13G2 kit under PDK_ROOT.
 

@@ -125,7 +125,8 @@ first, as the transistor loop's is positive there.
 
 model/sarsen_rail_model.sv models the regulator for chip simulations. It runs in Icarus on a
 fixed step of 5 ns, about 6 s per millisecond, and contains no circuit simulator. Verilator's lint
-passes it, but it has been simulated in Icarus only.
+(`make lint`, part of `make test` and so of CI) passes it with every warning enabled, but it has
+been simulated in Icarus only.
 
 | Port | Type | Function |
 |---|---|---|
