@@ -212,10 +212,10 @@ drc refuses the core with the mirror's substrate ties left out.
 | spice/ | one hand-written subcircuit a block, and the levels above them; feedback_string.spice is written by scripts/gen_feedback_string.py |
 | layout/ | the layout script of the drawn core and its string cell |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| model/ | the real-number model |
+| model/ | the real-number model, and its typical parameters (model/sarsen_rail_model_tt.svh, written by the model bench) |
 | flow/ | the sequencer's OpenROAD flow configuration, constraints and report script |
 | tb/ | the ngspice benches, tb/model/ (the model bench's decks and the model's own benches), tb/logic/ (the sequencer's bench and reset test), and tb/review.toml, the configuration of the runs outside CI (crossings, re-enable) |
 | scripts/ | the bench measurements, the model bench, the flow's report parser, the sequencer's bench command, the string generator, the sequencer build and the plots |
 | signoff/ | the two configurations, the locked limits and the pending list |
-| tests/ | unit tests of the measurements, their inputs in tests/cases/, and the planted faults (Cfb on the wrong node and the amplifier's tail at three units, each in the schematic and layout alike, the mirror's substrate ties left out of the layout, pgood without its debounce) |
+| tests/ | unit tests of the measurements, their inputs in tests/cases/, and the planted faults (Cfb on the wrong node and the amplifier's tail at three units, each in the schematic and layout alike, the mirror's substrate ties left out of the layout, pgood without its debounce, Cfb's current into the model's amplifier output) |
 | doc/ | the datasheet, the design review table, the design failures, the crossings record and the plots |
