@@ -64,8 +64,9 @@ targets run on the schematic.
        ``make review-vin-late`` gave a wake-up of 114.7 us from vin's arrival, a
        peak vin current of 27.75 mA (as with vin present) and settled 1.
        Rows vin_sag_deviation and vin_sag_recovered, vin sag bench at every corner (vin to
-       1.62 V for 20 us with 1 us edges at 10 mA, from 1.98 V at the slow corners): the output
-       stayed within 0.46% of 1.2 V (3.0 mV at most) and was back within 2.5% 20 us after.
+       1.62 V for 20 us with 1 us edges at 10 mA, from 1.98 V at the slow corners): in
+       ``signoff run signoff/sarsen_rail.toml`` the output stayed within 0.27% of 1.2 V at tt and
+       0.47% (5.6 mV) at slow, and was back within 2.5% 20 us after at every corner.
    * - 5
      - Soft mode ended on a cycle count while the clamp moved 2 to 1 over process and
        temperature. At fast with a 10 mA sink the release came with the driver at its cap, giving
@@ -75,8 +76,8 @@ targets run on the schematic.
        2 cycles of ilim low, and soft mode ends only with ilim low and the window agreeing.
      - Rows wakeup_time, inrush, function_typ and function (wake-up bench at every corner), and
        ``make review-sink``: wake-up with 120 ohm (10 mA at 1.2 V) at fast, slow_cold, and 1.98 V
-       at 105 C. The wake-up rows at tt give 110.7 us and 27.75 mA
-       at 1.2 V. ``make review-sink`` gave 108.9 us and 32.8 mA at fast, 131.7 us and 21.0 mA at
+       at 105 C. In ``signoff run signoff/sarsen_rail.toml`` the wake-up rows at tt give 111.7 us
+       and 27.76 mA at 1.2 V on the extracted core. ``make review-sink`` gave 108.9 us and 32.8 mA at fast, 131.7 us and 21.0 mA at
        slow_cold, and 118.2 us and 29.2 mA at 1.98 V and 105 C, each settled with pgood high.
    * - 6
      - The error amplifier's tail kept about 0.15 V at slow_cold.

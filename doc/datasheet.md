@@ -10,7 +10,7 @@ of the error amplifier's mirror.
 Each figure below names the run that made it and whether it comes from the extracted core
 (every block outside the core is schematic), the schematic, or the real-number model. The
 transistor figures come from `signoff run signoff/sarsen_rail.toml` in CI (the run on commit
-257e2d5) at the four corners tt, slow (ss, 1.62 V, 105 C), fast (ff, 1.98 V, -40 C) and slow_cold
+2d642d3) at the four corners tt, slow (ss, 1.62 V, 105 C), fast (ff, 1.98 V, -40 C) and slow_cold
 (ss, 1.62 V, -40 C). The model
 figures come from `make model` (the model bench at tt) and `make datasheet`.
 
@@ -47,9 +47,9 @@ Extracted core, worst over the four corners unless a condition is named.
 | Power-down current | en low, fast, 105 C, vin and vcore | | 0.36 uA | 2 uA (stretch) |
 | Power-down current with the sequencer | as above, plus the sequencer in OFF (flow, slow Liberty) | | 3.69 uA | 2 uA (stretch), exceeded |
 | Power-good trips | 10 mismatch samples, every setting | -5.93 to -4.05%, 3.97 to 5.91% | -6.13 to -3.95%, 3.87 to 6.07% | 5% +- 1.5% |
-| Soft-mode current cap | pass current, 30 mismatch samples | 22.0 to 30.5 mA | 37.9 mA (fast) | 50 mA |
+| Soft-mode current cap | pass current, 30 mismatch samples | 20.3 to 24.6 mA | 29.7 mA (fast) | 50 mA |
 
-The power-down row counts the analog supplies only (0.365 uA in the CI run on commit 257e2d5),
+The power-down row counts the analog supplies only (0.365 uA in the CI run on commit 2d642d3),
 since the sequencer runs in d_cosim and draws no current there. With en low the sequencer sits in OFF with its clock
 still running, and the flow's power analysis of the routed layout with that activity (every input
 held, only the clock toggling) gives 3.59 uW at the slow Liberty (1.08 V, 125 C), which is
