@@ -22,26 +22,11 @@ for source in "${bench_sources[@]}" "${reset_sources[@]}" "$parameters"; do
     [[ -f "$source" ]] || fail "$source is missing"
 done
 
-# The testbench instantiates the model with its defaults, so the committed typical parameters
-# reach it as defparams from a module of their own; a line of any other form fails.
-overrides="$work/sarsen_rail_model_tt_overrides.sv"
-{
-    echo '`timescale 1ns / 1ps'
-    echo 'module sarsen_rail_model_tt_overrides;'
-    grep -v -E '^\s*(//.*)?$' "$parameters" |
-        sed -E -n 's/^\s*\.([A-Z_0-9]+)\((.*)\),?\s*$/  defparam sarsen_rail_seq_tb.regulator.\1 = \2;/p'
-    echo 'endmodule'
-} >"$overrides"
-lines="$(grep -c -v -E '^\s*(//.*)?$' "$parameters" || true)"
-given="$(grep -c defparam "$overrides" || true)"
-[[ "$given" -gt 0 && "$given" == "$lines" ]] || fail "$parameters holds $lines lines, of which $given read as parameters"
-bench_sources+=("$overrides")
-
 # Any compiler message fails the build, so that a warning is read and mended, never passed over.
 compile() {
     local name="$1"
     shift
-    if ! iverilog -g2012 -Wall -o "$work/$name.vvp" "$@" >"$work/$name.compile.log" 2>&1; then
+    if ! iverilog -g2012 -Wall -I model -o "$work/$name.vvp" "$@" >"$work/$name.compile.log" 2>&1; then
         cat "$work/$name.compile.log" >&2
         fail "$name does not compile"
     fi

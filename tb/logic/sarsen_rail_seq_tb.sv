@@ -88,7 +88,10 @@ module sarsen_rail_seq_tb;
       .pgood    (pgood)
   );
 
-  sarsen_rail_model regulator (
+  // the committed typical parameters, which the model bench writes
+  sarsen_rail_model #(
+`include "sarsen_rail_model_tt.svh"
+  ) regulator (
       .vin      (vin),
       .iload    (iload),
       .vout     (vout),

@@ -161,8 +161,7 @@ build/model/spec/model/tt/model_parameters.txt and as parameter overrides into
 sarsen_rail_model_tt.svh beside it, and runs the load steps, the loops and the full drive of both.
 The typical parameters are committed as model/sarsen_rail_model_tt.svh, which `make
 model-parameters` regenerates from that run. The sequencer's bench and the datasheet's wake-up
-take the model's parameters from this file (the sequencer's bench by defparam, since its
-testbench instantiates the model plainly), and the model bench prints the largest relative
+include this file in the model's parameter list, and the model bench prints the largest relative
 difference between its fresh parameters and the committed ones, table by table element, as
 model_parameters_drift. The defaults in the model file are a copy of the same values for users
 without the file. The same bench runs at another corner with `signoff sim
