@@ -86,7 +86,7 @@ The project's own rows, in the same run:
 | Output with no load, settled | at most 2.5% | | 1.04% | fast devices, 105 C, 1.98 V |
 | No-load drift, 3 to 4 ms after the load is removed | at most 0.05% | | 0% | slow and fast, 105 C |
 | Pass current at the soft-mode cap, 30 mismatch samples | at most 50 mA | 20.3 to 24.6 mA | 29.7 mA | fast |
-| ilim_h raised at the cap, 30 mismatch samples | 1 | 0 in 5 of 30 samples | 0 in 37 of 120 samples | slow, 30 of 30 (listed in signoff/pending) |
+| ilim_h raised with the driver at its most, 30 mismatch samples | 1 | 0 in 5 of 30 samples | 0 in 37 of 120 samples | slow, 30 of 30 (listed in signoff/pending) |
 | Power-good trips, 10 mismatch samples | 5% +- 1.5% | -5.93 to -4.05%, 3.97 to 5.91% | -6.13 to -3.95%, 3.87 to 6.07% | slow |
 | Comparator hysteresis | 2.5 to 10 mV | 4.8 to 5.3 mV | 3.7 to 6.5 mV | slow_cold and slow |
 | Error amplifier gain with its loads | at least 40 dB | 42.8 dB | 40.8 dB | slow, 1.0 V |
