@@ -194,13 +194,18 @@ targets run on the schematic.
      - The model takes the driver's large-signal transfer and the amplifier's static input from
        a closed-loop DC sweep of the extracted core at fourteen loads (10 uA to 15 mA), and own rows
        compare its dynamic drop and its crossover with the transistors'.
-     - Rows model_undershoot, model_dynamic_drop and model_crossover, model bench at tt (``signoff
-       sim signoff/sarsen_rail.toml model --corner tt``, extracted core). Undershoot 5.341 mV
-       against 5.374 mV (0.61%), neither output dips below its settled 10 mA level, crossover
-       528.9 kHz against 571.9 kHz (7.5%), phase margin 67.7 against 69.4 degrees. With the
-       planted tail fault (tail_three_units, run by hand on a patched copy) the model's I_TAIL
-       fell from 8.0 to 3.05 uA and GM_PAIR from 45.1 to 21.4 uS, and it still followed the
-       transistors: a 0.32 mV dip against 0.55 mV, a crossover of 520.2 against 541.3 kHz and
+     - Rows model_undershoot, model_dynamic_drop, model_drop_time, the four model_crossover and
+       four model_phase_margin rows (1.0 and 1.2 V, 10 uA and 10 mA) and model_full_drive, model
+       bench at tt on the extracted core, in ``signoff run signoff/sarsen_rail.toml`` on commit
+       2d642d3. Undershoot 5.373 mV against 5.374 mV (0.014%), neither output dips below its
+       settled 10 mA level, 90% of the drop after 1.603 us against 1.413 us (13.4%), crossovers
+       within 2.2 to 5.3% and margins within 0.8 to 2.8 degrees, full drive 26.97 mA against
+       26.40 mA (2.2%). The planted slip model_cfb_into_out, Cfb's current taken into the model's
+       amplifier output, puts the margin at 1.2 V and 10 mA 29.3 degrees from the transistors'
+       and is caught. Before the model took a table for each setting and the driver's whole
+       drive, the planted tail fault (tail_three_units, run by hand on a patched copy) moved the
+       model's I_TAIL from 8.0 to 3.05 uA and GM_PAIR from 45.1 to 21.4 uS, and the model still
+       followed the transistors: a 0.32 mV dip against 0.55 mV, a crossover of 520.2 against 541.3 kHz and
        41.6 against 40.1 degrees of margin, while phase_margin failed.
    * - 17
      - A shorted string unit, offered as the layout fault, moves the resistance by under 1%,

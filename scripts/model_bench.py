@@ -498,8 +498,8 @@ def compile_model(bench, parameters, name, testbench):
         handle.write(parameter_file(parameters))
     binary = os.path.join(bench.folder, f"{name}.vvp")
     compile_log = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-I", bench.folder, "-o", binary,
-         os.path.join(bench.root, testbench), os.path.join(bench.root, "model/sarsen_rail_model.sv")],
+        ["iverilog", "-g2012", "-Wall", "-I", bench.folder, "-I", os.path.join(bench.root, "tb/model"),
+         "-o", binary, os.path.join(bench.root, testbench), os.path.join(bench.root, "model/sarsen_rail_model.sv")],
         cwd=bench.folder, capture_output=True, text=True)
     if compile_log.returncode != 0 or compile_log.stderr.strip():
         raise MeasureError(f"{name}: iverilog: {(compile_log.stderr or compile_log.stdout).strip()}")

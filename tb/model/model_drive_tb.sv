@@ -7,17 +7,9 @@ module model_drive_tb;
   localparam real HELD_VOUT = 0.5;
   localparam real HOLD_SIEMENS = 100.0;
 
-  real        vin, iload, vout, iin;
-  logic       bias_en, pass_en, soft_mode, dis, cmp_en;
-  logic [7:0] tap;
-  logic [2:0] pgsel;
-  logic       bias_ok, ilim, uv_ok, ov_ok;
+`include "model_harness.svh"
 
-  sarsen_rail_model #(
-`include "model_parameters.svh"
-  ) model (.*);
-
-  int  setting, samples;
+  int  samples;
   bit  holding = 1'b0;
   real current_sum, volts_sum;
 
@@ -29,17 +21,7 @@ module model_drive_tb;
   end
 
   initial begin
-    if (!$value$plusargs("setting=%d", setting) || setting < 0 || setting > 2)
-      $fatal(1, "model_drive_tb: give +setting=0, 1 or 2 (1.0, 1.1 or 1.2 V)");
-    if (!$value$plusargs("vin=%f", vin) || vin <= 0.0) $fatal(1, "model_drive_tb: give +vin=V");
-    iload = 100.0e-6;
-    bias_en = 1'b1;
-    pass_en = 1'b1;
-    soft_mode = 1'b1;
-    dis = 1'b0;
-    cmp_en = 1'b1;
-    tap = 8'b0010_0000 << setting;
-    pgsel = 3'b001 << setting;
+    wake_in_soft_mode("model_drive_tb");
     #(200000.0 + model.STEP_NS / 2.0);
     holding = 1'b1;
     soft_mode = 1'b0;

@@ -6,17 +6,8 @@ module model_loadstep_tb;
 
   localparam real START_NS = 400000.0;
 
-  real        vin, iload, vout, iin;
-  logic       bias_en, pass_en, soft_mode, dis, cmp_en;
-  logic [7:0] tap;
-  logic [2:0] pgsel;
-  logic       bias_ok, ilim, uv_ok, ov_ok;
+`include "model_harness.svh"
   integer     record;
-  int         setting;
-
-  sarsen_rail_model #(
-`include "model_parameters.svh"
-  ) model (.*);
 
   // load against time from the start of the record, ns
   function automatic real load_at(input real t);
@@ -29,17 +20,7 @@ module model_loadstep_tb;
 
   // Start-up in soft mode at the setting, then the step
   initial begin
-    if (!$value$plusargs("setting=%d", setting) || setting < 0 || setting > 2)
-      $fatal(1, "model_loadstep_tb: give +setting=0, 1 or 2 (1.0, 1.1 or 1.2 V)");
-    if (!$value$plusargs("vin=%f", vin) || vin <= 0.0) $fatal(1, "model_loadstep_tb: give +vin=V");
-    iload = 100.0e-6;
-    bias_en = 1'b1;
-    pass_en = 1'b1;
-    soft_mode = 1'b1;
-    dis = 1'b0;
-    cmp_en = 1'b1;
-    tap = 8'b0010_0000 << setting;
-    pgsel = 3'b001 << setting;
+    wake_in_soft_mode("model_loadstep_tb");
     #150000.0 soft_mode = 1'b0;
     #(START_NS - 150000.0);
     record = $fopen("model_loadstep.dat", "w");

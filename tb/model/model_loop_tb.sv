@@ -8,21 +8,12 @@ module model_loop_tb;
   localparam real SETTLE_NS = 400000.0;
   localparam int  TONES = 12;
 
-  real        vin, iload, vout, iin;
-  logic       bias_en, pass_en, soft_mode, dis, cmp_en;
-  logic [7:0] tap;
-  logic [2:0] pgsel;
-  logic       bias_ok, ilim, uv_ok, ov_ok;
-
-  sarsen_rail_model #(
-`include "model_parameters.svh"
-  ) model (.*);
+`include "model_harness.svh"
 
   real load, base, amplitude, period_ns, start, injection, sensed, rotated;
   real phase_cos[TONES], phase_sin[TONES], turn_cos[TONES], turn_sin[TONES], tone_cos[TONES], tone_sin[TONES];
   real out_real[TONES], out_imag[TONES], sense_real[TONES], sense_imag[TONES];
   real gain_real, gain_imag, magnitude, angle;
-  int  setting;
 
   // tones at about three to the octave
   function automatic int harmonic(input int k);
@@ -56,8 +47,6 @@ module model_loop_tb;
   endtask
 
   initial begin
-    if (!$value$plusargs("setting=%d", setting) || setting < 0 || setting > 2)
-      $fatal(1, "model_loop_tb: give +setting=0, 1 or 2 (1.0, 1.1 or 1.2 V)");
     if (!$value$plusargs("load=%f", load) || load <= 0.0) $fatal(1, "model_loop_tb: give +load=A");
     if (!$value$plusargs("base=%f", base) || base <= 0.0) $fatal(1, "model_loop_tb: give +base=Hz");
     if (!$value$plusargs("amplitude=%f", amplitude) || amplitude <= 0.0) $fatal(1, "model_loop_tb: give +amplitude=V");
@@ -74,15 +63,7 @@ module model_loop_tb;
       turn_sin[k] = $sin(angle);
     end
 
-    if (!$value$plusargs("vin=%f", vin) || vin <= 0.0) $fatal(1, "model_loop_tb: give +vin=V");
-    iload = 100.0e-6;
-    bias_en = 1'b1;
-    pass_en = 1'b1;
-    soft_mode = 1'b1;
-    dis = 1'b0;
-    cmp_en = 1'b1;
-    tap = 8'b0010_0000 << setting;
-    pgsel = 3'b001 << setting;
+    wake_in_soft_mode("model_loop_tb");
     #150000.0 soft_mode = 1'b0;
     #50000.0 iload = load;
     #(SETTLE_NS - 200000.0 + model.STEP_NS / 2.0);
