@@ -112,7 +112,7 @@ targets run on the schematic.
        OFF.
      - moderate
      - The start-up trickle is gated by en_h.
-     - Row powerdown_current at fast and 105 C. In ``signoff run signoff/sarsen_rail.toml``: 0.36 uA counting vin and vcore. The bench also prints the start-up
+     - Row powerdown_current at fast and 105 C. In ``signoff run signoff/sarsen_rail.toml``: 0.36 uA counting vin and vcore before the current limit (31.9 uA with it). The bench also prints the start-up
        trickle's channel current, 2.5e-23 nA there, and the bias bench prints it on (42 to 146 nA
        over the corners) and off (0.011 nA or less).
    * - 9
@@ -128,7 +128,9 @@ targets run on the schematic.
        macro draws about 3.69 uA with en low, over the 2 uA stretch limit. Leakage is 0.29 uA of
        the sequencer's share and the clock network the rest. With the clock gated in OFF by the
        kit's sg13g2_lgcp_1 the same analysis gives 0.93 uA (row logic_off_current, at most
-       1 uA), and the macro about 1.29 uA.
+       1 uA), and the macro about 1.29 uA before the current limit. With it the macro draws about
+       32.8 uA, over the stretch limit (Design failures, Current limit: off-state current through
+       the reference amplifier).
    * - 10
      - Undershoot and PSRR are specified on the extracted core, but only phase_margin was in the
        core's own configuration.

@@ -88,12 +88,18 @@ beside it.
 | Wake-up to within 2% of 1.2 V, 1 mA | at most 150 us | 111.7 us | 121.3 us | slow_cold | 121.3 us |
 | Inrush during wake-up | at most 50 mA | 27.8 mA | 32.9 mA | fast, 1.0 V | 33.0 mA |
 | PSRR at 100 kHz, 10 mA, 1.8 V | at least 30 dB | 47.8 dB | 44.7 dB | slow_cold, 1.2 V | 44.8 dB |
-| Ground current at no load (typical only) | at most 80 uA | 33.0 uA | | tt | 33.0 uA |
+| Ground current at no load (typical only), with the current limit | at most 80 uA | | | tt, 1.2 V, code 00 | 40.1 uA |
 | Whole macro wakes to each setting with pgood | settled | 1 | 1 | every corner and setting | 1 |
 | Bias start-up (bias block, schematic) | at most 10 us | 2.3 us | 3.4 us | slow | |
 | Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uV | 62.4 uV | 74.9 uV | slow | |
-| Power-down current, fast and 105 C (stretch), analog supplies | at most 2 uA | | 31.9 uA with the current limit (0.36 uA before), not met | fast, 105 C | |
-| The same with the sequencer's 0.93 uA in OFF, clock gated (flow, slow Liberty) | at most 2 uA | | 32.8 uA (1.29 uA before the current limit), not met | | |
+| Power-down current, fast and 105 C (stretch), analog supplies | at most 2 uA | | 31.9 uA, not met | fast, 105 C | |
+| The same with the sequencer's 0.93 uA in OFF, clock gated (flow, slow Liberty) | at most 2 uA | | 32.8 uA, not met | | |
+
+The last rows were taken with the current limit in place. The ground current comes from
+`signoff sim signoff/sarsen_rail.toml iq --corner tt --schematic` with the monitor's clamps
+(commit 1795cb3), and includes the limit's bias of about 7 uA by design. The power-down current
+comes from the `.ci/run` on commit 3d88421 (extracted core), and the stretch row powerdown_current
+is listed in signoff/pending.
 
 The project's own rows, in the same run:
 
@@ -207,9 +213,11 @@ With en low the sequencer sits in OFF with its clock gated, and only en's synchr
 clock gate still see the clock. The flow's power analysis of the routed layout with that
 activity, at the slow Liberty (1.08 V, 125 C), gives 0.93 uA from vcore (figure off_current_ua
 of the flow bench, row logic_off_current at most 1 uA), against 3.33 uA before the clock was
-gated. With the analog supplies' 0.365 uA at fast and 105 C (row powerdown_current, which d_cosim
-cannot see the sequencer in), the macro drew about 1.29 uA with en low before the current limit, inside the 2 uA stretch
-limit.
+gated. With the analog supplies' 31.9 uA at fast and 105 C (row powerdown_current, which d_cosim
+cannot see the sequencer in) the macro draws about 32.8 uA with en low, and the 2 uA stretch limit
+is not met. The current limit's reference amplifier, held off, conducts backwards through its
+input pair into its mirror (Design failures, Current limit: off-state current through the
+reference amplifier).
 
 Three planted faults test these parts. tail_three_units draws and netlists the amplifier's tail at
 three bias units: the model's I_TAIL falls from 8.0 to 3.05 uA and GM_PAIR from 45.1 to 21.4 uS

@@ -98,11 +98,12 @@ pins, the gate and the three buffers ahead of them still switch. We take the slo
 In the run above the sequencer draws 0.927 uA from vcore in OFF. Of its 1.00 uW, the
 synchroniser's clock pins take 0.42 uW, the clock buffers and wires 0.14 uW and leakage
 0.45 uW. Before the clock was gated the same analysis gave 3.33 uA, nearly all of it the clock of
-every register. The analog power-down figure is 0.365 uA (fast, 105 C, from the CI run on commit
-257e2d5, with the core extracted), so the whole macro draws about 1.29 uA with en low, inside the
-2 uA stretch limit of powerdown_current. The two figures come from different corners, since the
-flow has no Liberty at fast and 105 C, and the fast Liberty (1.32 V, -40 C) gives the sequencer
-0.824 uA.
+every register. The analog power-down figure is 31.9 uA (fast, 105 C, from the CI run on commit
+3d88421, with the core extracted), so the whole macro draws about 32.8 uA with en low, and the
+2 uA stretch limit of powerdown_current is not met. The current limit's reference amplifier
+carries nearly all of it (Design failures, Current limit: off-state current through the reference
+amplifier). The two figures come from different corners, since the flow has no Liberty at fast
+and 105 C, and the fast Liberty (1.32 V, -40 C) gives the sequencer 0.824 uA.
 
 ## Checks on the reports
 
