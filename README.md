@@ -95,11 +95,11 @@ beside it.
 | Power-down current, fast and 105 C (stretch), analog supplies | at most 2 uA | | 31.9 uA, not met | fast, 105 C | |
 | The same with the sequencer's 0.93 uA in OFF, clock gated (flow, slow Liberty) | at most 2 uA | | 32.8 uA, not met | | |
 
-The last rows were taken with the current limit in place. The ground current comes from
-`signoff sim signoff/sarsen_rail.toml iq --corner tt --schematic` with the monitor's clamps
-(commit 1795cb3), and includes the limit's bias of about 7 uA by design. The power-down current
-comes from the `.ci/run` on commit 3d88421 (extracted core), and the stretch row powerdown_current
-is listed in signoff/pending.
+The ground current and the power-down rows were taken with the current limit in place. The
+ground current comes from `signoff sim signoff/sarsen_rail.toml iq --corner tt --schematic` with
+the monitor's clamps (commit 1795cb3), and includes the limit's bias of about 7 uA by design. The
+power-down current comes from the `.ci/run` on commit 3d88421 (extracted core), and the stretch
+row powerdown_current is listed in signoff/pending.
 
 The project's own rows, in the same run:
 
