@@ -88,18 +88,18 @@ beside it.
 | Wake-up to within 2% of 1.2 V, 1 mA | at most 150 us | 111.7 us | 121.3 us | slow_cold | 121.3 us |
 | Inrush during wake-up | at most 50 mA | 27.8 mA | 32.9 mA | fast, 1.0 V | 33.0 mA |
 | PSRR at 100 kHz, 10 mA, 1.8 V | at least 30 dB | 47.8 dB | 44.7 dB | slow_cold, 1.2 V | 44.8 dB |
-| Ground current at no load (typical only), with the current limit | at most 80 uA | | | tt, 1.2 V, code 00 | 40.1 uA |
+| Ground current at no load (typical only), with the current limit | at most 80 uA | 40.1 uA | | tt, 1.2 V, code 00 | 40.1 uA |
 | Whole macro wakes to each setting with pgood | settled | 1 | 1 | every corner and setting | 1 |
 | Bias start-up (bias block, schematic) | at most 10 us | 2.3 us | 3.4 us | slow | |
 | Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uV | 62.4 uV | 74.9 uV | slow | |
 | Power-down current, fast and 105 C (stretch), analog supplies | at most 2 uA | | 31.9 uA, not met | fast, 105 C | |
 | The same with the sequencer's 0.93 uA in OFF, clock gated (flow, slow Liberty) | at most 2 uA | | 32.8 uA, not met | | |
 
-The ground current and the power-down rows were taken with the current limit in place. The
-ground current comes from `signoff sim signoff/sarsen_rail.toml iq --corner tt --schematic` with
-the monitor's clamps (commit 1795cb3), and includes the limit's bias of about 7 uA by design. The
-power-down current comes from the `.ci/run` on commit 3d88421 (extracted core), and the stretch
-row powerdown_current is listed in signoff/pending.
+The ground current and the power-down rows were taken with the current limit in place, on the
+extracted core in the `.ci/run` on commit 6d3b1fe, and the schematic's ground current with `signoff
+sim signoff/sarsen_rail.toml iq --corner tt --schematic` after the monitor's clamps (commit
+1795cb3). The ground current includes the limit's bias of about 7 uA by design. The stretch row
+powerdown_current is listed in signoff/pending.
 
 The project's own rows, in the same run:
 

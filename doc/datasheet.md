@@ -43,24 +43,25 @@ Extracted core, worst over the four corners unless a condition is named.
 | Wake-up to within 2% of 1.2 V | 1 mA load, from en | 111.7 us | 121.3 us (slow_cold) | 150 us |
 | Inrush | during wake-up | 27.8 mA | 32.9 mA (fast, 1.0 V) | 50 mA |
 | PSRR | 100 kHz, 10 mA, 1.8 V | 47.8 dB | 44.7 dB (slow_cold, 1.2 V) | 30 dB |
-| Ground current | no load, vin and vcore, 1.2 V, code 00, schematic with the current limit | 40.1 uA | | 80 uA (tt) |
+| Ground current | no load, vin and vcore, 1.2 V, code 00, with the current limit | 40.1 uA | | 80 uA (tt) |
 | Output noise (.noise estimate) | 10 Hz to 100 kHz, 10 mA, reference excluded | 62.4 uV | 74.9 uV (slow) | 100 uV (stretch) |
 | Power-down current | en low, fast, 105 C, vin and vcore | | 31.9 uA, not met | 2 uA (stretch) |
 | Power-down current with the sequencer | as above, plus the sequencer in OFF with its clock gated (flow, slow Liberty) | | 32.8 uA, not met | 2 uA (stretch) |
 | Power-good trips | 10 mismatch samples, every setting | -5.93 to -4.05%, 3.97 to 5.91% | -6.13 to -3.95%, 3.87 to 6.07% | 5% +- 1.5% |
 | Soft-mode current cap | pass current, 30 mismatch samples | 20.3 to 24.6 mA | 29.7 mA (fast) | 50 mA |
 
-The ground current comes from `signoff sim signoff/sarsen_rail.toml iq --corner tt --schematic`
-with the monitor's clamps in place (commit 1795cb3). It includes the current limit's bias of
-about 7 uA by design, which is its amplifier's tail, the unit that drives its resistor, its four
-always-on units and its knee unit at about 1 uA each.
+The ground current and the power-down current come from the `.ci/run` on commit 6d3b1fe. The
+schematic gives the same 40.1 uA of ground current (`signoff sim signoff/sarsen_rail.toml iq
+--corner tt --schematic` with the monitor's clamps, commit 1795cb3). It includes the current
+limit's bias of about 7 uA by design, which is its amplifier's tail, the unit that drives its
+resistor, its four always-on units and its knee unit at about 1 uA each.
 
 The two power-down rows are not met. With en low the analog supplies draw 31.9 uA at fast and
-105 C (row powerdown_current in the `.ci/run` on commit 3d88421, extracted core), because the
-current limit's reference amplifier, held off, conducts backwards through its input pair into its
-mirror (Design failures, Current limit: off-state current through the reference amplifier). With
-the sequencer's 0.93 uA the macro draws about 32.8 uA against the 2 uA stretch limit. The stretch
-row powerdown_current is listed in signoff/pending.
+105 C (row powerdown_current), because the current limit's reference amplifier, held off,
+conducts backwards through its input pair into its mirror (Design failures, Current limit:
+off-state current through the reference amplifier). With the sequencer's 0.93 uA the macro draws
+about 32.8 uA against the 2 uA stretch limit. The stretch row powerdown_current is listed in
+signoff/pending.
 
 The power-down row counts the analog supplies only, since the sequencer runs in d_cosim and draws
 no current there. With en low the sequencer sits in OFF with its clock gated, and only the

@@ -99,7 +99,7 @@ In the run above the sequencer draws 0.927 uA from vcore in OFF. Of its 1.00 uW,
 synchroniser's clock pins take 0.42 uW, the clock buffers and wires 0.14 uW and leakage
 0.45 uW. Before the clock was gated the same analysis gave 3.33 uA, nearly all of it the clock of
 every register. The analog power-down figure is 31.9 uA (fast, 105 C, from the CI run on commit
-3d88421, with the core extracted), so the whole macro draws about 32.8 uA with en low, and the
+6d3b1fe, with the core extracted), so the whole macro draws about 32.8 uA with en low, and the
 2 uA stretch limit of powerdown_current is not met. The current limit's reference amplifier
 carries nearly all of it (Design failures, Current limit: off-state current through the reference
 amplifier). The two figures come from different corners, since the flow has no Liberty at fast
