@@ -96,8 +96,8 @@ beside it.
 | The same with the sequencer's 0.93 uA in OFF, clock gated (flow, slow Liberty) | at most 2 uA | | 32.8 uA, not met | | |
 
 The ground current and the power-down rows were taken with the current limit in place, on the
-extracted core in the `.ci/run` on commit 6d3b1fe, and the schematic's ground current with `signoff
-sim signoff/sarsen_rail.toml iq --corner tt --schematic` after the monitor's clamps (commit
+extracted core in the `.ci/run` on commit 6d3b1fe. The schematic's ground current comes from
+`signoff sim signoff/sarsen_rail.toml iq --corner tt --schematic` with the monitor's clamps (commit
 1795cb3). The ground current includes the limit's bias of about 7 uA by design. The stretch row
 powerdown_current is listed in signoff/pending.
 
